@@ -1,0 +1,77 @@
+"""Runs ngspice decks for the command benches and reads the figures they print."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def kit_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set")
+    kit = Path(root) / "ihp-sg13g2"
+    if not kit.is_dir():
+        raise SimulationError(f"no ihp-sg13g2 kit under {root}")
+    return kit
+
+
+def write_spiceinit(folder: Path) -> None:
+    kit = kit_root()
+    osdi = kit / "libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    for model in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
+        if not (osdi / model).is_file():
+            raise SimulationError(f"missing kit model {osdi / model}")
+        lines.append(f"osdi {osdi / model}")
+    lines.append(f"setcs sourcepath = ( $sourcepath {ROOT} "
+                 f"{kit / 'libs.ref/sg13g2_stdcell/spice'} )")
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def parse_figures(text: str) -> dict:
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def run(deck: str, folder: Path, name: str, expect: tuple = (), timeout: int = 1800) -> dict:
+    """Run one deck in folder and return the figures it printed.
+
+    Every name in expect must be printed, else the run counts as failed.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    path = folder / f"{name}.cir"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    try:
+        completed = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+                                   text=True, timeout=timeout)
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from None
+    output = completed.stdout + completed.stderr
+    log.write_text(output)
+    failure = re.search(r"^.*(Error|error:|simulation\(s\) aborted|Timestep too small).*$",
+                        output, re.MULTILINE)
+    if completed.returncode != 0 or failure:
+        reason = failure.group(0).strip() if failure else f"exit code {completed.returncode}"
+        raise SimulationError(f"{name}: {reason} (log {log})")
+    figures = parse_figures(output)
+    missing = [key for key in expect if key not in figures]
+    if missing:
+        raise SimulationError(f"{name}: no figure {', '.join(missing)} (log {log})")
+    return figures

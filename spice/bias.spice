@@ -1,0 +1,16 @@
+* IBIAS is a temperature-stable current from the bench, so every current here and the DAC unit keep its temperature behaviour.
+* Junction areas assume one finger with 0.34 um of diffusion beside the gate.
+.subckt bias IBIAS IB_CTIA IB_DAC VDDA VSS
+
+* MASTER DIODE
+XN0 IBIAS IBIAS VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; long L so the mirrors below copy within a percent over their drain swing
+
+* CTIA BIAS
+XN1 IB_CTIA IBIAS VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; 10 uA out of the CTIA's own PMOS diode
+
+* DAC REFERENCE
+XN2 PD IBIAS VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; 10 uA into the PMOS diode
+XP0 PD PD VDDA VDDA sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u       ; PMOS diode for the sourcing mirror
+XP1 IB_DAC PD VDDA VDDA sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; half of XP0, 5 uA into the DAC diode
+
+.ends bias

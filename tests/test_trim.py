@@ -1,0 +1,110 @@
+import math
+
+import pytest
+
+from melca.trim import TrimError, interpolate_code, mean_offset, trim
+
+VREF = 1.20
+LSB = 0.64e-3
+
+
+def synthetic_channel(offset_v, lsb_v=LSB, dnl=None):
+    """Dark output of a column whose offset at mid-scale (code 31.5) is offset_v."""
+    dnl = dnl or {}
+
+    def output(code):
+        return VREF + offset_v + lsb_v * (code - 31.5) + dnl.get(code, 0.0)
+
+    return output
+
+
+def best_code(output):
+    return min(range(64), key=lambda code: abs(output(code) - VREF))
+
+
+def reader(output, calls=None):
+    def read(code):
+        if calls is not None:
+            calls.append(code)
+        return [output(code)] * 4
+
+    return read
+
+
+# KNOWN OFFSET
+
+@pytest.mark.parametrize("offset_mv", [7.3, -12.1, 0.2, 18.5])
+def test_lands_on_known_code(offset_mv):
+    output = synthetic_channel(offset_mv * 1e-3)
+    result = trim(reader(output), VREF)
+    assert result.code == best_code(output)
+    assert abs(result.offset_v) <= LSB / 2 + 1e-12
+
+
+def test_known_code_by_hand():
+    # 7.3 mV / 0.64 mV = 11.4 codes below mid-scale 31.5, so code 20
+    result = trim(reader(synthetic_channel(7.3e-3)), VREF)
+    assert result.code == 20
+    assert result.offset_v == pytest.approx(7.3e-3 + LSB * (20 - 31.5))
+
+
+def test_step_where_the_check_misses():
+    # DNL at codes 19 and 20 leaves 0.54 mV at the interpolated code 20 and 0.25 mV at 19
+    output = synthetic_channel(7.3e-3, dnl={19: 0.45e-3, 20: 0.6e-3})
+    calls = []
+    result = trim(reader(output, calls), VREF)
+    assert result.stepped
+    assert result.code == best_code(output) == 19
+    assert calls == [16, 48, 20, 19]
+
+
+def test_no_step_when_verified():
+    calls = []
+    trim(reader(synthetic_channel(-3.0e-3), calls=calls), VREF)
+    assert len(calls) == 3
+
+
+# READING ORDER
+
+def test_both_orders_same_code():
+    first, second = (16, -4.1e-3), (48, 16.9e-3)
+    assert interpolate_code(first, second) == interpolate_code(second, first) == 22
+
+
+def test_trim_codes_swapped():
+    output = synthetic_channel(9.7e-3)
+    forward = trim(reader(output), VREF, first_code=16, second_code=48)
+    backward = trim(reader(output), VREF, first_code=48, second_code=16)
+    assert forward.code == backward.code
+
+
+# BAD READINGS
+
+def test_missing_reading_fails():
+    def read(code):
+        return None if code == 48 else [VREF]
+
+    with pytest.raises(TrimError, match="no dark reading at code 48"):
+        trim(read, VREF)
+
+
+def test_empty_reading_fails():
+    with pytest.raises(TrimError, match="no dark reading at code 16"):
+        trim(lambda code: [], VREF)
+
+
+@pytest.mark.parametrize("garbled", ["1.2O1", math.nan, None, "inf"])
+def test_garbled_reading_fails(garbled):
+    with pytest.raises(TrimError, match="garbled dark reading at code 16"):
+        mean_offset(16, [VREF, garbled], VREF)
+
+
+def test_garbled_reading_stops_trim():
+    with pytest.raises(TrimError, match="garbled"):
+        trim(lambda code: ["1.2013 V"], VREF)
+
+
+def test_falling_dac_fails():
+    output = synthetic_channel(2e-3, lsb_v=-LSB)
+    with pytest.raises(TrimError, match="does not rise"):
+        trim(reader(output), VREF)
