@@ -1,0 +1,56 @@
+MELCA channel linearity over 1 to 50 nA
+.include spice/melca_channel.spice
+.include benches/logic_drive.inc
+.include benches/channel_rig.inc
+
+.param t_release=200n
+.param frame=5.6u first=0.45u
+
+VDDA vdda 0 {vdd}
+VDDL vddl 0 {vddl}
+IBIAS vdda ibias 10u
+
+* DETECTOR CURRENT
+* A dark frame first, then 10, 25, 50, 1, 35, 5, 45 and 15 nA, so 1 nA follows 50 nA.
+* Steps fall 0.2 us into the reset of a frame.
+.param s1={first+1*frame+0.2u} s2={first+2*frame+0.2u} s3={first+3*frame+0.2u}
+.param s4={first+4*frame+0.2u} s5={first+5*frame+0.2u} s6={first+6*frame+0.2u}
+.param s7={first+7*frame+0.2u} s8={first+8*frame+0.2u}
+IDET det dcom PWL(0 0 {s1} 0 {s1+10n} 10n {s2} 10n {s2+10n} 25n {s3} 25n {s3+10n} 50n
++ {s4} 50n {s4+10n} 1n {s5} 1n {s5+10n} 35n {s6} 35n {s6+10n} 5n {s7} 5n {s7+10n} 45n
++ {s8} 45n {s8+10n} 15n)
+
+.tran 5n 52.2u
+.save v(out) v(smp) v(vddl)
+
+.control
+run
+let logic_mid = mean(v(vddl)) / 2
+let current = vector(8)
+let reading = vector(8)
+compose current values 10n 25n 50n 1n 35n 5n 45n 15n
+
+* READ EACH FRAME 1 US INTO THE NEXT HOLD
+let frame_index = 0
+while frame_index < 8
+  let edge = frame_index + 2
+  meas tran smp_edge when v(smp)=$&logic_mid fall=$&edge
+  let t_read = smp_edge + 1u
+  meas tran out_read find v(out) at=$&t_read
+  let reading[frame_index] = out_read
+  unlet smp_edge
+  unlet out_read
+  let frame_index = frame_index + 1
+end
+
+* BEST-FIT LINE
+let current_mean = mean(current)
+let reading_mean = mean(reading)
+let slope = mean((current - current_mean) * (reading - reading_mean)) / mean((current - current_mean) ^ 2)
+let residual = reading - reading_mean - slope * (current - current_mean)
+let max_dev_pct_fs = 100 * vecmax(abs(residual)) / 1.25
+let gain_mv_per_na = slope * 1e-6
+echo "max_dev_pct_fs = $&max_dev_pct_fs"
+echo "gain_mv_per_na = $&gain_mv_per_na"
+.endc
+.end

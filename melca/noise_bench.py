@@ -1,0 +1,164 @@
+"""Noise bench: dark input-referred noise of one integration, an estimate from .noise.
+
+ngspice has no periodic noise analysis, so each switched state is analysed on its own:
+the reset state for the OTA noise frozen on DET when RST opens, the integration state
+with the S&H closed for the OTA noise at the sample, and the buffer. The kT/C terms
+take their capacitances from the netlist's capacitors at this corner.
+"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from melca import ngspice
+from melca.noise import (ELECTRON, ktc_electrons, rms_from_density, rss, shunt_electrons)
+
+INTEGRATION_S = 5e-6
+SHUNT_OHM = 1e9
+DETECTOR_F = 1e-12
+SWEEP = "dec 20 1 10G"
+
+
+def environment(name: str) -> str:
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"noise bench: {name} is not set")
+    return value
+
+
+def subcircuit(netlist: str, name: str) -> list:
+    match = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends", netlist,
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise ngspice.SimulationError(f"no subcircuit {name} in the netlist")
+    lines = []
+    for line in match.group(0).splitlines():
+        line = line.split(";")[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    return lines
+
+
+def capacitor(netlist: str, cell: str, nodes: tuple) -> str:
+    """Instance name of the cap_cmim of cell across nodes (PLUS first)."""
+    for line in subcircuit(netlist, cell):
+        words = line.split()
+        if len(words) > 3 and words[3].lower() == "cap_cmim" and \
+                tuple(word.upper() for word in words[1:3]) == nodes:
+            return words[0].lower()
+    raise ngspice.SimulationError(f"no cap_cmim across {' '.join(nodes)} in {cell}")
+
+
+def gates_on(netlist: str, cell: str, node: str) -> list:
+    names = []
+    for line in subcircuit(netlist, cell):
+        words = line.split()
+        if len(words) > 5 and words[5].lower().startswith("sg13_") and words[2].upper() == node:
+            names.append((words[0].lower(), words[5].lower()))
+    if not names:
+        raise ngspice.SimulationError(f"no gate on {node} in {cell}")
+    return names
+
+
+def deck(header, netlist, rig, phases, analysis, probes):
+    return f"""MELCA noise, {phases}
+.include {header}
+.include {netlist}
+.param {phases}
+.include {rig}
+{analysis}
+.control
+op
+{probes}
+.endc
+.end
+"""
+
+
+def spectrum(folder: Path, name: str) -> tuple:
+    path = folder / name
+    if not path.is_file():
+        raise ngspice.SimulationError(f"no noise spectrum {path}")
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] < 2:
+        raise ngspice.SimulationError(f"garbled noise spectrum {path}")
+    return data[:, 0], data[:, 1]
+
+
+def noise_run(folder, header, netlist, name, phases, output, extra=""):
+    probe = f"""noise v({output}) VREFS {SWEEP}
+setplot noise1
+wrdata {name}.txt onoise_spectrum
+{extra}"""
+    text = deck(header, netlist, "benches/noise_rig.inc", phases, "", probe)
+    figures = ngspice.run(text, folder, name)
+    return figures, spectrum(folder, f"{name}.txt")
+
+
+def main() -> int:
+    header = environment("SIGNOFF_HEADER")
+    netlist_path = environment("SIGNOFF_NETLIST")
+    folder = Path(environment("SIGNOFF_DIR"))
+    temp_c = float(environment("SIGNOFF_TEMP"))
+    netlist = Path(netlist_path).read_text()
+
+    try:
+        cint = capacitor(netlist, "ctia", ("DET", "OUT"))
+        hold = capacitor(netlist, "sample_hold", ("HOLD", "VSS"))
+        pair = gates_on(netlist, "ctia", "DET")
+
+        # CAPACITANCES AT THIS CORNER
+        probes = [f"let cint_f = @c.xctia.{cint}.c1[capacitance]",
+                  f"let hold_f = @c.xsh.{hold}.c1[capacitance]", "let gate_f = 0"]
+        probes += [f"let gate_f = gate_f + @n.xctia.{device}.n{model}[cgg]"
+                   for device, model in pair]
+        probes += [f'echo "{name} = $&{name}"' for name in ("cint_f", "hold_f", "gate_f")]
+        text = deck(header, netlist_path, "benches/noise_rig.inc", "rst_on=1 smp_on=0", "",
+                    "\n".join(probes))
+        figures = ngspice.run(text, folder, "capacitance", expect=("cint_f", "hold_f", "gate_f"))
+        cint_f, hold_f = figures["cint_f"], figures["hold_f"]
+        det_f = DETECTOR_F + figures["gate_f"] + 20e-15    # wire estimates of the channel and CTIA
+
+        # OTA NOISE FROZEN ON DET AT RESET RELEASE
+        _, (freq, density) = noise_run(folder, header, netlist_path, "reset",
+                                       "rst_on=1 smp_on=0", "det")
+        reset_ota = det_f * rms_from_density(freq, density) / ELECTRON
+
+        # OTA NOISE AT THE SAMPLE
+        # The noise below 1/(2 pi t_int) is removed by the reset of the next frame.
+        _, (freq, density) = noise_run(folder, header, netlist_path, "sample",
+                                       "rst_on=0 smp_on=1", "hold")
+        low_hz = 1 / (2 * np.pi * INTEGRATION_S)
+        sample_ota = cint_f * rms_from_density(freq, density, low_hz=low_hz) / ELECTRON
+
+        # BUFFER, WITH THE S&H OPEN
+        _, (freq, density) = noise_run(folder, header, netlist_path, "buffer",
+                                       "rst_on=1 smp_on=0", "out")
+        buffer = cint_f * rms_from_density(freq, density, low_hz=low_hz) / ELECTRON
+    except (ngspice.SimulationError, KeyError, ValueError) as error:
+        print(f"noise bench failed: {error}", file=sys.stderr)
+        return 1
+
+    terms = {
+        "reset_ota_e": reset_ota,
+        "sample_ota_e": sample_ota,
+        "buffer_e": buffer,
+        "reset_ktc_e": ktc_electrons(cint_f, temp_c),
+        "sampling_ktc_e": ktc_electrons(hold_f, temp_c, referred_by_f=cint_f),
+        "shunt_e": shunt_electrons(SHUNT_OHM, INTEGRATION_S, temp_c),
+    }
+    for name, value in terms.items():
+        print(f"{name} = {value:.1f}")
+    print(f"cint_ff = {cint_f * 1e15:.2f}")
+    print(f"det_pf = {det_f * 1e12:.3f}")
+    print(f"input_electrons = {rss(terms.values()):.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

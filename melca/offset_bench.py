@@ -1,0 +1,91 @@
+"""Offset bench: the production trim on the transistors of one mismatch sample.
+
+Trims at 27 C at the corner's process and supply, then reads the trimmed code at
+0, 27 and 85 C. Each reading is the second of two short dark frames. Every deck
+of a run takes the same header, so every reading sees the same mismatch draw.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+from melca import ngspice
+from melca.trim import TrimError, mean_offset, trim
+
+VREF = 1.20
+TRIM_TEMP = 27
+READ_TEMPS = (0, 27, 85)
+UNTRIMMED_CODE = 32
+
+
+def environment(name: str) -> str:
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"offset bench: {name} is not set")
+    return value
+
+
+def reading_deck(header: str, netlist: str, code: int, temp_c: float) -> str:
+    bits = " ".join(f"b{bit}={(code >> bit) & 1}" for bit in range(6))
+    return f"""MELCA dark reading at code {code}, {temp_c} C
+.include {header}
+.temp {temp_c}
+.include {netlist}
+.include spice/melca_channel.spice
+.include sg13g2_stdcell.spice
+.param {bits}
+.include benches/offset_frames.inc
+.control
+run
+meas tran dark_out_v find v(out) at=3.5u
+meas tran vref_v find v(vref) at=3.5u
+echo "dark_out_v = $&dark_out_v"
+echo "vref_v = $&vref_v"
+.endc
+.end
+"""
+
+
+class Channel:
+    def __init__(self, folder: Path, header: str, netlist: str):
+        self.folder = folder
+        self.header = header
+        self.netlist = netlist
+        self.temp_c = TRIM_TEMP
+
+    def read(self, code: int) -> list:
+        name = f"code{code:02d}_{self.temp_c}c"
+        deck = reading_deck(self.header, self.netlist, code, self.temp_c)
+        figures = ngspice.run(deck, self.folder, name, expect=("dark_out_v", "vref_v"))
+        return [figures["dark_out_v"]]
+
+
+def main() -> int:
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    folder = Path(environment("SIGNOFF_DIR"))
+    channel = Channel(folder, header, netlist)
+
+    try:
+        untrimmed = mean_offset(UNTRIMMED_CODE, channel.read(UNTRIMMED_CODE), VREF)
+        result = trim(channel.read, VREF)
+        trimmed = {}
+        for temp_c in READ_TEMPS:
+            channel.temp_c = temp_c
+            if temp_c == TRIM_TEMP:
+                trimmed[temp_c] = result.offset_v
+            else:
+                trimmed[temp_c] = mean_offset(result.code, channel.read(result.code), VREF)
+    except (TrimError, ngspice.SimulationError) as error:
+        print(f"offset bench failed: {error}", file=sys.stderr)
+        return 1
+
+    print(f"untrimmed_mv = {untrimmed * 1e3:.4f}")
+    print(f"trim_code = {result.code}")
+    for temp_c in READ_TEMPS:
+        print(f"trimmed_{temp_c}_mv = {trimmed[temp_c] * 1e3:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
