@@ -15,7 +15,9 @@ IBIAS vdda ibias 10u
 IDET det dcom PWL(0 0 {first+frame+0.2u} 0 {first+frame+0.21u} 50n
 + {first+2*frame+0.2u} 50n {first+2*frame+0.21u} 0)
 
-.tran 5n 18.6u
+* The co-simulated logic has no outputs at the operating point, and with RST low there
+* the integrator has no DC path. The run starts from zero (uic) as at power-on instead.
+.tran 10n 18.6u uic
 .save v(out) v(smp) v(vref) v(vddl)
 
 .control

@@ -20,7 +20,9 @@ IDET det dcom PWL(0 0 {s1} 0 {s1+10n} 10n {s2} 10n {s2+10n} 25n {s3} 25n {s3+10n
 + {s4} 50n {s4+10n} 1n {s5} 1n {s5+10n} 35n {s6} 35n {s6+10n} 5n {s7} 5n {s7+10n} 45n
 + {s8} 45n {s8+10n} 15n)
 
-.tran 5n 52.2u
+* The co-simulated logic has no outputs at the operating point, and with RST low there
+* the integrator has no DC path. The run starts from zero (uic) as at power-on instead.
+.tran 10n 52.2u uic
 .save v(out) v(smp) v(vddl)
 
 .control

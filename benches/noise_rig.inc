@@ -20,10 +20,10 @@ VCODEL code_low 0 0
 
 * SIGNAL PATH
 XBIAS ibias ib_ctia ib_dac vdda 0 bias
-XCGM vbn vdda 0 cgm_bias
+XCGM vbn vcn vdda 0 cgm_bias
 XCTIA det vref ctia_out rst rstb ib_ctia vdda 0 ctia
 XSH ctia_out hold smp smpb vdda 0 sample_hold
-XBUF hold out out lda ldb vbn vdda 0 col_buffer
+XBUF hold out out lda ldb vbn vcn vdda 0 col_buffer
 XDAC lda ldb code_low code_low code_low code_low code_low code5 ib_dac vdda vddl 0 trim_dac
 CBUS out 0 2p                 ; column bus
 CW_DET det 0 10f              ; estimated wire load, as in the channel

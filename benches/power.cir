@@ -13,7 +13,9 @@ IBIAS vdda ibias 10u
 * DETECTOR CURRENT
 IDET det dcom 25n
 
-.tran 5n {first+3*frame}
+* The co-simulated logic has no outputs at the operating point, and with RST low there
+* the integrator has no DC path. The run starts from zero (uic) as at power-on instead.
+.tran 10n {first+3*frame} uic
 .save v(vdda) v(vddl) i(VDDA) i(VDDL)
 
 .control

@@ -15,7 +15,7 @@ IBIAS vdda ibias PWL(0 0 {ramp} 10u)
 IDET det dcom 0
 
 * Every node starts at zero (uic), so no bias gets an initial condition.
-.tran 5n 38u uic
+.tran 10n 38u uic
 .save v(out)
 
 .control

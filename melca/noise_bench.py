@@ -7,7 +7,6 @@ take their capacitances from the netlist's capacitors at this corner.
 """
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -29,40 +28,59 @@ def environment(name: str) -> str:
     return value
 
 
-def subcircuit(netlist: str, name: str) -> list:
-    match = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends", netlist,
-                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if not match:
-        raise ngspice.SimulationError(f"no subcircuit {name} in the netlist")
-    lines = []
-    for line in match.group(0).splitlines():
-        line = line.split(";")[0].strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line and not line.startswith("*"):
-            lines.append(line)
-    return lines
-
-
-def capacitor(netlist: str, cell: str, nodes: tuple) -> str:
-    """Instance name of the cap_cmim of cell across nodes (PLUS first)."""
-    for line in subcircuit(netlist, cell):
+def subcircuits(netlist: str) -> dict:
+    """Subcircuits of a netlist as name -> (ports, instance lines), continuations joined."""
+    cells = {}
+    current = None
+    for raw in netlist.splitlines():
+        line = raw.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and current is not None and current[1]:
+            current[1][-1] += " " + line[1:]
+            continue
         words = line.split()
-        if len(words) > 3 and words[3].lower() == "cap_cmim" and \
-                tuple(word.upper() for word in words[1:3]) == nodes:
-            return words[0].lower()
-    raise ngspice.SimulationError(f"no cap_cmim across {' '.join(nodes)} in {cell}")
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = ([word.upper() for word in words[2:] if "=" not in word], [])
+            cells[words[1].lower()] = current
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and not keyword.startswith("."):
+            current[1].append(line)
+    return cells
 
 
-def gates_on(netlist: str, cell: str, node: str) -> list:
-    names = []
-    for line in subcircuit(netlist, cell):
-        words = line.split()
-        if len(words) > 5 and words[5].lower().startswith("sg13_") and words[2].upper() == node:
-            names.append((words[0].lower(), words[5].lower()))
-    if not names:
+def devices(cells: dict, cell: str, path: str = "", nodes: dict = None):
+    """Every kit device below cell as (instance path, model, nodes named as at the top)."""
+    if cell not in cells:
+        raise ngspice.SimulationError(f"no subcircuit {cell} in the netlist")
+    ports, lines = cells[cell]
+    nodes = nodes or {port: port for port in ports}
+    for line in lines:
+        words = [word for word in line.split() if "=" not in word]
+        name, model = words[0].lower(), words[-1].lower()
+        local = [nodes.get(word.upper(), f"{path}{word}".upper()) for word in words[1:-1]]
+        if model in cells:
+            inner_ports = cells[model][0]
+            yield from devices(cells, model, f"{path}{name}.", dict(zip(inner_ports, local)))
+        else:
+            yield f"{path}{name}", model, local
+
+
+def capacitor(cells: dict, cell: str, plus: str, minus: str) -> str:
+    for path, model, nodes in devices(cells, cell):
+        if model == "cap_cmim" and nodes[:2] == [plus, minus]:
+            return path
+    raise ngspice.SimulationError(f"no cap_cmim from {plus} to {minus} in {cell}")
+
+
+def gates_on(cells: dict, cell: str, node: str) -> list:
+    found = [(path, model) for path, model, nodes in devices(cells, cell)
+             if model.startswith("sg13_") and len(nodes) == 4 and nodes[1] == node]
+    if not found:
         raise ngspice.SimulationError(f"no gate on {node} in {cell}")
-    return names
+    return found
 
 
 def deck(header, netlist, rig, phases, analysis, probes):
@@ -105,12 +123,12 @@ def main() -> int:
     netlist_path = environment("SIGNOFF_NETLIST")
     folder = Path(environment("SIGNOFF_DIR"))
     temp_c = float(environment("SIGNOFF_TEMP"))
-    netlist = Path(netlist_path).read_text()
+    cells = subcircuits(Path(netlist_path).read_text())
 
     try:
-        cint = capacitor(netlist, "ctia", ("DET", "OUT"))
-        hold = capacitor(netlist, "sample_hold", ("HOLD", "VSS"))
-        pair = gates_on(netlist, "ctia", "DET")
+        cint = capacitor(cells, "ctia", "DET", "OUT")
+        hold = capacitor(cells, "sample_hold", "HOLD", "VSS")
+        pair = gates_on(cells, "ctia", "DET")
 
         # CAPACITANCES AT THIS CORNER
         probes = [f"let cint_f = @c.xctia.{cint}.c1[capacitance]",

@@ -3,7 +3,7 @@
 
 * BIAS
 XBIAS IBIAS IB_CTIA IB_DAC VDDA VSS bias
-XCGM VBN VDDA VSS cgm_bias
+XCGM VBN VCN VDDA VSS cgm_bias
 
 * PHASES
 XRST RST RSTH RSTHB VDDA VDDL VSS phase_driver
@@ -12,7 +12,7 @@ XSMP SMP SMPH SMPHB VDDA VDDL VSS phase_driver
 * SIGNAL PATH
 XCTIA DET VREF CTIA_OUT RSTH RSTHB IB_CTIA VDDA VSS ctia
 XSH CTIA_OUT HOLD SMPH SMPHB VDDA VSS sample_hold
-XBUF HOLD OUT OUT LDA LDB VBN VDDA VSS col_buffer
+XBUF HOLD OUT OUT LDA LDB VBN VCN VDDA VSS col_buffer
 XDAC LDA LDB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IB_DAC VDDA VDDL VSS trim_dac
 
 * WIRE LOADS
@@ -25,5 +25,6 @@ CW_RSTB RSTHB VSS 20f       ; estimated wire load
 CW_SMP SMPH VSS 15f         ; estimated wire load, phase line to the S&H
 CW_SMPB SMPHB VSS 15f       ; estimated wire load
 CW_VBN VBN VSS 10f          ; estimated wire load, cgm cell to the buffer
+CW_VCN VCN VSS 10f          ; estimated wire load
 
 .ends melca_channel

@@ -1,0 +1,36 @@
+BUILD := build/cosim
+RTL := rtl/frame_timer.sv rtl/trim_reg.sv rtl/melca_logic.sv
+PYTHON ?= python3
+
+.PHONY: all setup cosim channel test signoff clean
+
+all: cosim
+
+# SET-UP
+setup: build/.python-packages
+
+build/.python-packages: requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	mkdir -p build && touch $@
+
+# LOGIC FOR NGSPICE
+# d_cosim loads this file through ivlng. Keep its path in lower case,
+# because ngspice lowers the case of sim_args.
+cosim: $(BUILD)/melca_logic.vvp
+
+$(BUILD)/melca_logic.vvp: $(RTL)
+	mkdir -p $(BUILD)
+	iverilog -g2012 -Wall -s melca_logic -o $@ $(RTL)
+
+# MAIN JOB AND TESTS
+channel: setup cosim
+	signoff sim signoff/melca.toml channel --corner tt
+
+test: setup cosim
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup cosim
+	signoff run signoff/melca.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,81 @@
+Column buffer loop gain as a unity-gain follower into 2 pF
+.include spice/bias.spice
+.include spice/cgm_bias.spice
+.include spice/col_buffer.spice
+.include spice/trim_dac.spice
+
+* SUPPLIES AND BIAS
+vdda vdda 0 {vdd}
+vddl vddl 0 {vddl}
+ibias vdda ibias 10u
+xbias ibias ibctia iref vdda 0 bias
+xctiaload ibctia ibctia vdda vdda sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcgm vbn vcn vdda 0 cgm_bias
+
+* CODE 32
+rb5 vddl b5 1k
+rb4 b4 0 1k
+rb3 b3 0 1k
+rb2 b2 0 1k
+rb1 b1 0 1k
+rb0 b0 0 1k
+xdac lda ldb b0 b1 b2 b3 b4 b5 iref vdda vddl 0 trim_dac
+
+* BUFFER
+vin in 0 1.2
+rin in inp 1k
+chold inp 0 1p
+xbuf inp inn out lda ldb vbn vcn vdda 0 col_buffer
+cbus out 0 2p
+
+* LOOP BREAK
+* The inductor and capacitor are ideal test elements: the inductor closes the loop at DC and
+* opens it at AC, while the capacitor injects the test signal into INN.
+lbreak out inn 1g
+cinject inject inn 1
+vinject inject 0 dc 0 ac 1
+
+.control
+set num_threads=1
+save out inn
+set worst = 1000
+
+* The magnitude falls through unity once, so the count of points above it locates the
+* crossing. Frequency and phase are interpolated on a log scale between its neighbours.
+foreach level 1.2 2.45
+  alter vin dc = $level
+  ac dec 40 1 1g
+  let loop = -v(out)/v(inn)
+  let loopdb = db(loop)
+  let loopphase = cph(loop)*180/pi
+  let above = loopdb gt 0
+  let count = mean(above)*length(above)
+  if count < 1
+    echo "error: loop gain below unity at $level V"
+    quit 1
+  end
+  if count > length(above) - 1
+    echo "error: no unity crossing at $level V"
+    quit 1
+  end
+  let lo = count - 1
+  let hi = count
+  let share = loopdb[$&lo]/(loopdb[$&lo] - loopdb[$&hi])
+  let logf = log10(real(frequency[$&lo])) + share*(log10(real(frequency[$&hi])) - log10(real(frequency[$&lo])))
+  let crossing = 10^logf
+  let phase = loopphase[$&lo] + share*(loopphase[$&hi] - loopphase[$&lo])
+  let margin = 180 + phase
+  let lowgain = loopdb[0]
+  if $&margin < $worst
+    set worst = $&margin
+    set worstugf = $&crossing
+    set worstgain = $&lowgain
+  end
+end
+
+let ugf_mhz = $worstugf/1e6
+echo "phase_margin_deg = $worst"
+echo "ugf_mhz = $&ugf_mhz"
+echo "dc_gain_db = $worstgain"
+.endc
+.end
