@@ -9,7 +9,7 @@ vdda vdda 0 {vdd}
 vddl vddl 0 {vddl}
 ibias vdda ibias 10u
 xbias ibias ibctia iref vdda 0 bias
-xctiaload ibctia ibctia vdda vdda sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xctiaload ibctia ibctia vdda vdda sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; stands in for the CTIA bias diode
 xcgm vbn vcn vdda 0 cgm_bias
 
 * CODE 32
@@ -29,8 +29,9 @@ xbuf inp inn out lda ldb vbn vcn vdda 0 col_buffer
 cbus out 0 2p
 
 * LOOP BREAK
-* The inductor and capacitor are ideal test elements: the inductor closes the loop at DC and
-* opens it at AC, while the capacitor injects the test signal into INN.
+* The inductor and capacitor are ideal test elements. The inductor closes the loop at DC and
+* opens it at AC, and the capacitor injects the test signal into INN. The gate load of INN is
+* left off OUT, which is small against the 2 pF bus.
 lbreak out inn 1g
 cinject inject inn 1
 vinject inject 0 dc 0 ac 1

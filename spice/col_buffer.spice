@@ -11,16 +11,16 @@ xm2a LDB INN ntail VSS sg13_hv_nmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.6
 xm2b LDB INN ntail VSS sg13_hv_nmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
 * MIRROR LOAD
-xm3 LDB LDB VDDA VDDA sg13_hv_pmos w=40u l=1u ng=4 as=10.2p ad=10.2p ps=62.04u pd=62.04u  ; wide for a low Vsg, short enough to keep the mirror pole above 100 MHz
-xm4 LDA LDB VDDA VDDA sg13_hv_pmos w=40u l=1u ng=4 as=10.2p ad=10.2p ps=62.04u pd=62.04u
+xm3 LDB LDB VDDA VDDA sg13_hv_pmos w=24u l=0.6u ng=4 as=6.12p ad=6.12p ps=38.04u pd=38.04u  ; wide for a low Vsg, short so the mirror doublet sits well above the unity-gain frequency
+xm4 LDA LDB VDDA VDDA sg13_hv_pmos w=24u l=0.6u ng=4 as=6.12p ad=6.12p ps=38.04u pd=38.04u
 
 * TAIL AND SINK
-xm5 ntail VBN VSS VSS sg13_hv_nmos w=4u l=1u m=15 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 15 units of the cgm output, 60 uA
-xm7 nsink nfilter VSS VSS sg13_hv_nmos w=4u l=1u m=38 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 38 units, 160 uA
+xm5 ntail VBN VSS VSS sg13_hv_nmos w=4u l=1u m=15 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 15 units of the cgm output, 56 uA, Vdsat 0.15 V
+xm7 nsink nfilter VSS VSS sg13_hv_nmos w=4u l=1u m=43 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 43 units, 160 uA at the low Vds under the cascode
 
-* The cascode keeps the OUT swing off VBN. Without it, the sink's Cgd pulls VBN down on a
-* falling step and the sink current collapses for over 100 ns.
-xm8 OUT VCN nsink VSS sg13_hv_nmos w=4u l=0.6u m=38 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* The cascode keeps the OUT swing off the sink gate. Without it, the Cgd of the sink pulls
+* the bias down on a falling step and the sink current collapses for over 100 ns.
+xm8 OUT VCN nsink VSS sg13_hv_nmos w=4u l=0.6u m=43 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; one per sink unit
 
 * SINK GATE FILTER
 * Every input step kicks VBN through the Cgd of the tail. The sink takes VBN through a
@@ -35,7 +35,7 @@ xm6 OUT LDA VDDA VDDA sg13_hv_pmos w=80u l=0.5u ng=8 as=17p ad=17p ps=103.4u pd=
 
 * COMPENSATION
 xrz LDA ncomp VSS rppd w=2u l=31u  ; 4 kOhm, puts the zero under the output pole
-xcc ncomp OUT cap_cmim w=25.8u l=25.8u  ; about 1 pF
+xcc ncomp OUT cap_cmim w=27.1u l=27.1u  ; 1.1 pF, bottom plate on OUT
 
 * WIRE LOAD
 cwa LDA VSS 20f  ; estimated wire load
