@@ -5,7 +5,7 @@ IBIAS vdda ibias 10u
 
 * REFERENCE AND DARK DETECTOR
 * The shunt is made noiseless here because its term is counted on its own.
-VREFS vref 0 dc 1.2 ac 1     ; the input of .noise, which it names only for its input-referred output
+VREFS vref 0 dc 1.2 ac 1     ; input source of .noise
 CDET det vref 1p              ; detector model
 RDET det vref 1G noisy=0      ; detector model
 

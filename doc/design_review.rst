@@ -64,4 +64,5 @@ below was recomputed and the plan carries the fix. No limit of the specification
        0.6 um (NMOS) and 0.5 um (PMOS).
      - loses margin (reliability)
      - Every device with the whole VDDA on its gate uses at least those lengths.
-     - Netlist read of the phase drivers, sample-and-hold and reset switches at this landing.
+     - A search of every sg13_hv device in spice/ at this landing found none shorter than
+       0.6 um (NMOS) or 0.5 um (PMOS).

@@ -38,6 +38,44 @@ Operating point of the loop bench
   The open hold node and the reset load with RST low have no DC path, and the fallback left
   OUT at the rail. Fix: rshunt of 1 TOhm and a node set at 1.2 V in the bench.
 
+Column buffer, constant-gm cell and trim DAC
+--------------------------------------------
+
+DAC reference without compliance
+  A bench current source into the DAC's rppd and diode had no compliance, and the fast
+  operating point diverged with IREF at -1e15 V. Fix: the DAC takes IREF from the bias block.
+
+Start-up branch stayed on
+  The always-on PMOS (0.5/30 um) gave 1.6 uA and the 2/1 um pull-down could not hold the kick
+  node low, so the kick set the cell current in place of R. Fix: a 0.4/100 um PMOS (0.4 uA)
+  and a 10/1 um pull-down.
+
+Buffer phase margin 49.5 deg at tt
+  An 80/2 um mirror load put the mirror pole near 40 MHz. Fix: a 24/0.6 um load and Rz raised
+  from 2 to 4 kOhm.
+
+Trim steps quantised to 10 uV
+  Values passed through ngspice's $& variables keep six digits. Fix: the trim bench carries
+  the output as its deviation from 1.2 V in uV.
+
+Falling settling error of 5.8 mV at the slow corner
+  The OUT swing coupled through the sink's Cgd into VBN, a 4 uA diode node, and the sink
+  current collapsed for over 100 ns. Fix: a cascode on the sink, biased from a new VCN branch
+  of the constant-gm cell.
+
+Settling error still 2 mV with the cascode
+  The tail's Cgd kicks VBN on every input step, and the Miller stage turns a drifting sink
+  current into an input error of Cc/gm1 times dV(LDA)/dt. Fix: a 150 kOhm and 1 pF low-pass
+  between VBN and the sink gate, and a 2 pF decoupling gate on VCN.
+
+Phase margin 60.5 deg at the fast corner, 0 C
+  Under the cascode the sink runs at 0.3 V of Vds, its current fell to 141 uA, and gm2 fell
+  with it. Fix: 43 sink units, the 24/0.6 um load and Cc of 1.1 pF.
+
+DAC unit sigma above 0.6 %
+  With 1/60 um units the sigma was 0.59 to 0.63 %, because the kit's absolute W sigma of 3 nm
+  adds 0.3 % at W = 1 um. Fix: 1.4/84 um units, 0.42 to 0.45 % on two seeds.
+
 Logic and phase drivers
 -----------------------
 

@@ -1,5 +1,3 @@
-"""Runs ngspice decks for the command benches and reads the figures they print."""
-
 import os
 import re
 import subprocess

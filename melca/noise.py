@@ -1,5 +1,3 @@
-"""Noise arithmetic for the dark input-referred noise of one integration."""
-
 import math
 
 import numpy as np

@@ -1,11 +1,3 @@
-"""Noise bench: dark input-referred noise of one integration, an estimate from .noise.
-
-ngspice has no periodic noise analysis, so each switched state is analysed on its own:
-the reset state for the OTA noise frozen on DET when RST opens, the integration state
-with the S&H closed for the OTA noise at the sample, and the buffer. The kT/C terms
-take their capacitances from the netlist's capacitors at this corner.
-"""
-
 import os
 import sys
 from pathlib import Path
@@ -141,6 +133,8 @@ def main() -> int:
         figures = ngspice.run(text, folder, "capacitance", expect=("cint_f", "hold_f", "gate_f"))
         cint_f, hold_f = figures["cint_f"], figures["hold_f"]
         det_f = DETECTOR_F + figures["gate_f"] + 20e-15    # wire estimates of the channel and CTIA
+
+        # ngspice has no periodic noise analysis, so each switched state is analysed on its own.
 
         # OTA NOISE FROZEN ON DET AT RESET RELEASE
         _, (freq, density) = noise_run(folder, header, netlist_path, "reset",

@@ -1,10 +1,3 @@
-"""Offset bench: the production trim on the transistors of one mismatch sample.
-
-Trims at 27 C at the corner's process and supply, then reads the trimmed code at
-0, 27 and 85 C. Each reading is the second of two short dark frames. Every deck
-of a run takes the same header, so every reading sees the same mismatch draw.
-"""
-
 import os
 import sys
 from pathlib import Path
@@ -39,13 +32,15 @@ def reading_deck(header: str, netlist: str, code: int, temp_c: float) -> str:
 run
 meas tran dark_out_v find v(out) at=3.5u
 meas tran vref_v find v(vref) at=3.5u
-echo "dark_out_v = $&dark_out_v"
-echo "vref_v = $&vref_v"
+let dark_offset_uv = 1e6 * (dark_out_v - vref_v)
+echo "dark_offset_uv = $&dark_offset_uv"
 .endc
 .end
 """
 
 
+# Every deck of a run takes the same header and seed, so every reading, whatever its
+# temperature, sees the same mismatch draw.
 class Channel:
     def __init__(self, folder: Path, header: str, netlist: str):
         self.folder = folder
@@ -56,8 +51,9 @@ class Channel:
     def read(self, code: int) -> list:
         name = f"code{code:02d}_{self.temp_c}c"
         deck = reading_deck(self.header, self.netlist, code, self.temp_c)
-        figures = ngspice.run(deck, self.folder, name, expect=("dark_out_v", "vref_v"))
-        return [figures["dark_out_v"]]
+        # The offset is printed in uV because $& keeps only six digits of a value.
+        figures = ngspice.run(deck, self.folder, name, expect=("dark_offset_uv",))
+        return [VREF + figures["dark_offset_uv"] * 1e-6]
 
 
 def main() -> int:

@@ -1,5 +1,3 @@
-"""Production trim of the MELCA column offset."""
-
 import math
 from dataclasses import dataclass, field
 from typing import Callable, Iterable, Sequence

@@ -1,6 +1,5 @@
-* IBIAS is a temperature-stable current from the bench, so every current here and the DAC unit keep its temperature behaviour.
-* Junction areas assume one finger with 0.34 um of diffusion beside the gate.
 .subckt bias IBIAS IB_CTIA IB_DAC VDDA VSS
+* Junction areas assume one finger with 0.34 um of diffusion beside the gate.
 
 * MASTER DIODE
 XN0 IBIAS IBIAS VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; long L so the mirrors below copy within a percent over their drain swing

@@ -1,4 +1,3 @@
-* The wire loads marked "estimated wire load" stand in for routing until the core is drawn.
 .subckt melca_channel VDDA VDDL VSS DET VREF IBIAS RST SMP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 OUT
 
 * BIAS

@@ -1,6 +1,6 @@
+.subckt sample_hold IN HOLD SMP SMPB VDDA VSS
 * Every gate here swings the whole VDDA, so L is 0.6 um (NMOS) and 0.5 um (PMOS).
 * Junction areas assume one finger with 0.34 um of diffusion beside the gate.
-.subckt sample_hold IN HOLD SMP SMPB VDDA VSS
 
 * SAMPLE SWITCH
 XN1 IN SMP HOLD VSS sg13_hv_nmos w=4u l=0.6u as=1.36p ad=1.36p ps=8.68u pd=8.68u     ; about 1 kOhm at 1.2 V in, Ron*Ch well under the 26 ns recovery

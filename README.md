@@ -1,0 +1,99 @@
+# MELCA
+
+MELCA is a hard macro for one column of a hybrid infrared focal-plane readout on IHP SG13G2.
+A capacitive transimpedance amplifier (CTIA) integrates 1 to 50 nA of detector current onto a
+200 fF cap_cmim, a transmission-gate sample-and-hold keeps one frame while the next one
+integrates, and a two-stage Miller buffer drives the 2 pF column bus. A 6-bit current-steering
+trim DAC in the buffer's first-stage load cancels the column offset, which is the fixed-pattern
+noise seen first. The buffer's input pair is biased from a constant-gm cell while the DAC units
+are ratioed from IBIAS, so the trim step 2 · I_unit · R / k holds over temperature.
+
+```
+            VREF                               SMP (VDDL)                TRIM[5:0] (VDDL)
+              |                                    |                         |
+ DET --+---[+ CTIA -]--- CTIA_OUT ---[TG S&H + half dummy]--- HOLD ---[buffer, 2-stage Miller]--- OUT -> 2 pF bus
+       |    |  Cint 200 fF  |              Ch 1 pF               first-stage load <- trim DAC
+       |    +--[reset sw]---+--[sw]-- reset load 2 pF  <- RST (VDDL)
+  detector (bench)         bias (IBIAS 10 uA) + constant-gm cell
+  I, 1 pF, 1 GOhm          phase drivers (VDDL to VDDA) for RST and SMP
+                           frame_timer + trim_reg (SystemVerilog, co-simulated in ngspice)
+```
+
+## Results
+
+Every figure below comes from the schematic (transistor-level SPICE with junction areas and
+estimated wire loads, no layout yet), from one run of `signoff run signoff/melca.toml` over the
+three corners (tt: 3.3 V, 27 C; slow: ss, 3.0 V, 0 C, wcs passives; fast: ff, 3.6 V, 85 C, bcs
+passives). Offset rows use 10 mismatch samples at each corner.
+
+| row | limit | tt | slow | fast | bench |
+|---|---|---|---|---|---|
+| full scale, 50 nA for 5 us (V) | 1.20 to 1.30 at tt, 1.10 to 1.45 | 1.242 | 1.130 | 1.377 | channel |
+| trimmed offset at 27 C (mV) | ±0.5 | −0.34 to 0.27 over all 30 samples | | | offset |
+| trimmed offset at 0 C (mV) | ±1.5 (±1.0 stretch) | −0.38 to 0.29 over all 30 samples | | | offset |
+| trimmed offset at 85 C (mV) | ±1.5 (±1.0 stretch) | −0.48 to 0.56 over all 30 samples | | | offset |
+| untrimmed offset sigma (mV) | printed | 2.10 | 2.01 to 2.21 over the corners | | offset |
+| trim span up / down (mV) | at least 16 | 20.3 / 21.0 | 22.7 / 23.5 | 18.2 / 18.8 | trim |
+| smallest code step (mV) | at least 0 | 0.654 | 0.732 | 0.586 | trim |
+| mean code step, lsb_mv (mV) | 0.53 to 0.80 planned | 0.655 | 0.735 | 0.587 | trim |
+| linearity, 1 to 50 nA (% of 1.25 V) | at most 0.3 | 0.020 | 0.012 | 0.025 | linearity |
+| settling 80 ns after a 1.2 V step (mV) | at most 1 | 0.113 | 0.089 | 0.088 | settling |
+| input-referred noise at 85 C (e- rms) | at most 800 (600 stretch) | 791 | 787 | 793 | noise |
+| power, 10 MHz readout (mW) | at most 1.6 | 1.11 | | | power |
+| CTIA phase margin (deg) | at least 60 | 76.0 | 76.2 | 75.4 | ctia_loop |
+| buffer phase margin (deg) | at least 60 | 75.9 | 81.3 | 70.2 | buffer_loop |
+| start-up after a 10 us ramp (us) | at most 20 | 5.18 | 5.16 | 5.20 | startup |
+| frame-to-frame memory, dark after 50 nA (mV) | under 0.3 planned | 0.074 | 0.074 | 0.078 | channel |
+
+The loop, settling and noise figures are the worst over the temperatures their rows name
+(0, 27 and 85 C, or 85 C for noise). The noise is an estimate from .noise of each switched
+state, because ngspice has no periodic noise analysis. The stretch noise row (600 e-) is
+missed. The model, the logic bench and flow, the layout with its extraction and the datasheet
+are not built yet, and `signoff/pending` lists them with every row they hold open.
+
+## Getting started
+
+```
+make channel    # installs the Python packages, builds the logic, runs the channel bench at tt
+make test       # the tests that CI runs
+```
+
+The machine needs ngspice 45 with its XSPICE code models, Icarus Verilog, Python 3 with pip,
+the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the sign-off command of this
+project. `make signoff` runs `signoff run signoff/melca.toml`. Its last line is the verdict,
+and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in
+`signoff/pending`.
+
+## Contents
+
+| folder | what it holds |
+|---|---|
+| spice/ | one leaf block a file, and `melca_channel.spice` which joins them |
+| rtl/ | `frame_timer`, `trim_reg` and the `melca_logic` wrapper for d_cosim |
+| benches/ | ngspice decks and the includes they share |
+| melca/ | the trim procedure, the noise arithmetic and the offset and noise command benches |
+| signoff/ | `melca.toml`, the locked limits and the pending list |
+| tests/ | pytest tests and the planted faults |
+| doc/ | design review and failure notes |
+
+## Channel ports
+
+| port | dir | level | use |
+|---|---|---|---|
+| VDDA | supply | 3.0 to 3.6 V | analog core and phase drivers |
+| VDDL | supply | 1.08 to 1.32 V | DAC switches and logic |
+| VSS | ground | 0 | one ground for both domains |
+| DET | in | about VREF | detector bump, CTIA inverting input |
+| VREF | in | 1.20 V | CTIA reference and detector bias |
+| IBIAS | in | 10 uA into the pin | master bias, must be temperature-stable |
+| RST, SMP | in | VDDL logic | reset and sample phases from frame_timer |
+| TRIM[5:0] | in | VDDL logic | trim code from trim_reg, 32 after reset |
+| OUT | out | 1.2 to 2.45 V | buffer output into the 2 pF bus |
+
+## Trim procedure
+
+`melca.trim.trim` reads the dark output at codes 16 and 48, interpolates the code that zeroes
+the offset against VREF, sets it and reads again. Where the reading misses 0.5 mV it reads the
+neighbouring code toward zero and keeps the better one. The offset bench runs it on the
+transistors at 27 C at each corner's process and supply, then reads the trimmed code at 0 and
+85 C with the same mismatch draw.
