@@ -22,31 +22,32 @@ are ratioed from IBIAS, so the trim step 2 · I_unit · R / k holds over tempera
 ## Results
 
 Every figure below comes from the schematic (transistor-level SPICE with junction areas and
-estimated wire loads, no layout yet), from one run of `signoff run signoff/melca.toml` over the
-three corners (tt: 3.3 V, 27 C; slow: ss, 3.0 V, 0 C, wcs passives; fast: ff, 3.6 V, 85 C, bcs
-passives). Offset rows use 10 mismatch samples at each corner.
+estimated wire loads, no layout yet) in `signoff run signoff/melca.toml`, the run that CI makes.
+Its corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 0 C, wcs passives) and fast (ff, 3.6 V,
+85 C, bcs passives), and the offset bench takes 10 fixed-seed mismatch samples at each.
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
 | full scale, 50 nA for 5 us (V) | 1.20 to 1.30 at tt, 1.10 to 1.45 | 1.242 | 1.130 | 1.377 | channel |
-| trimmed offset at 27 C (mV) | ±0.5 | −0.34 to 0.27 over all 30 samples | | | offset |
-| trimmed offset at 0 C (mV) | ±1.5 (±1.0 stretch) | −0.38 to 0.29 over all 30 samples | | | offset |
-| trimmed offset at 85 C (mV) | ±1.5 (±1.0 stretch) | −0.48 to 0.56 over all 30 samples | | | offset |
-| untrimmed offset sigma (mV) | printed | 2.10 | 2.01 to 2.21 over the corners | | offset |
+| trimmed offset at 27 C, 10 samples (mV) | ±0.5 | −0.29 to 0.22 | −0.34 to 0.27 | −0.24 to 0.25 | offset |
+| trimmed offset at 0 C, 10 samples (mV) | ±1.5 (±1.0 stretch) | −0.35 to 0.24 | −0.28 to 0.29 | −0.38 to 0.13 | offset |
+| trimmed offset at 85 C, 10 samples (mV) | ±1.5 (±1.0 stretch) | −0.25 to 0.35 | −0.48 to 0.41 | −0.02 to 0.56 | offset |
+| untrimmed offset sigma, 10 samples (mV) | printed | 2.10 | 2.02 | 2.21 | offset |
 | trim span up / down (mV) | at least 16 | 20.3 / 21.0 | 22.7 / 23.5 | 18.2 / 18.8 | trim |
 | smallest code step (mV) | at least 0 | 0.654 | 0.732 | 0.586 | trim |
 | mean code step, lsb_mv (mV) | 0.53 to 0.80 planned | 0.655 | 0.735 | 0.587 | trim |
 | linearity, 1 to 50 nA (% of 1.25 V) | at most 0.3 | 0.020 | 0.012 | 0.025 | linearity |
 | settling 80 ns after a 1.2 V step (mV) | at most 1 | 0.113 | 0.089 | 0.088 | settling |
 | input-referred noise at 85 C (e- rms) | at most 800 (600 stretch) | 791 | 787 | 793 | noise |
-| power, 10 MHz readout (mW) | at most 1.6 | 1.11 | | | power |
+| CTIA noise factor F, 27 C at tt | at most 1.8 planned | 1.39 | 1.37 | 1.42 | ctia_noise |
+| power, 10 MHz readout (mW) | at most 1.6 | 1.11 | not run | not run | power |
 | CTIA phase margin (deg) | at least 60 | 76.0 | 76.2 | 75.4 | ctia_loop |
 | buffer phase margin (deg) | at least 60 | 75.9 | 81.3 | 70.2 | buffer_loop |
 | start-up after a 10 us ramp (us) | at most 20 | 5.18 | 5.16 | 5.20 | startup |
 | frame-to-frame memory, dark after 50 nA (mV) | under 0.3 planned | 0.074 | 0.074 | 0.078 | channel |
 
-The loop, settling and noise figures are the worst over the temperatures their rows name
-(0, 27 and 85 C, or 85 C for noise). The noise is an estimate from .noise of each switched
+The loop and settling figures are the worst over 0, 27 and 85 C, and the noise figure is at
+85 C. Power is a row of the typical corner only. The noise is an estimate from .noise of each switched
 state, because ngspice has no periodic noise analysis. The stretch noise row (600 e-) is
 missed. The model, the logic bench and flow, the layout with its extraction and the datasheet
 are not built yet, and `signoff/pending` lists them with every row they hold open.
