@@ -39,7 +39,6 @@ Its corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 0 C, wcs passives) and fast (
 | linearity, 1 to 50 nA (% of 1.25 V) | at most 0.3 | 0.020 | 0.012 | 0.025 | linearity |
 | settling 80 ns after a 1.2 V step (mV) | at most 1 | 0.113 | 0.089 | 0.088 | settling |
 | input-referred noise at 85 C (e- rms) | at most 800 (600 stretch) | 791 | 787 | 793 | noise |
-| CTIA noise factor F, 27 C at tt | at most 1.8 planned | 1.39 | 1.37 | 1.42 | ctia_noise |
 | power, 10 MHz readout (mW) | at most 1.6 | 1.11 | not run | not run | power |
 | CTIA phase margin (deg) | at least 60 | 76.0 | 76.2 | 75.4 | ctia_loop |
 | buffer phase margin (deg) | at least 60 | 75.9 | 81.3 | 70.2 | buffer_loop |
@@ -47,7 +46,10 @@ Its corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 0 C, wcs passives) and fast (
 | frame-to-frame memory, dark after 50 nA (mV) | under 0.3 planned | 0.074 | 0.074 | 0.078 | channel |
 
 The loop and settling figures are the worst over 0, 27 and 85 C, and the noise figure is at
-85 C. Power is a row of the typical corner only. The noise is an estimate from .noise of each switched
+85 C. Power is a row of the typical corner only. The CTIA's noise factor F in the reset state is
+1.39 at tt, 1.37 at slow and 1.42 at fast (planned at most 1.8). It comes from
+`signoff sim signoff/melca.toml ctia_noise` on the schematic, a bench that `signoff run`
+leaves out because no row uses it. The noise is an estimate from .noise of each switched
 state, because ngspice has no periodic noise analysis. The stretch noise row (600 e-) is
 missed. The model, the logic bench and flow, the layout with its extraction and the datasheet
 are not built yet, and `signoff/pending` lists them with every row they hold open.
