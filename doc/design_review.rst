@@ -3,7 +3,8 @@ Design review
 
 The architecture was reviewed before design work by reviewers who had no part in it. They
 worked concrete cases through the plan and reported only faults they could show. Each case
-below was recomputed and the plan carries the fix. No limit of the specification was eased.
+below was recomputed by hand and the plan carries the fix, so the figures in the failing cases
+are calculations, not simulations. No limit of the specification was eased.
 
 .. list-table::
    :header-rows: 1

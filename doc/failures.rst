@@ -2,6 +2,9 @@ Design failures
 ===============
 
 Each failure met while building the first transistor-level channel, with its cause and fix.
+The figures in these notes come from schematic runs made while designing, either through
+`signoff sim` on the bench named or on scratch copies of its deck at tt unless a corner is
+named. They are not kept as runs of their own, and the sign-off run gives the current figures.
 
 CTIA
 ----
