@@ -9,28 +9,18 @@ VREFS vref 0 dc 1.2 ac 1     ; input source of .noise
 CDET det vref 1p              ; detector model
 RDET det vref 1G noisy=0      ; detector model
 
-* STATIC PHASES
-* .noise is a small-signal analysis, so the phase drivers are replaced by the levels they hold.
-VRST rst 0 {rst_on*vdd}
-VRSTB rstb 0 {(1-rst_on)*vdd}
-VSMP smp 0 {smp_on*vdd}
-VSMPB smpb 0 {(1-smp_on)*vdd}
-VCODE code5 0 {vddl}          ; code 32
-VCODEL code_low 0 0
+* STATIC PHASES AND CODE 32
+* .noise is a small-signal analysis, so the phase drivers hold the levels of one state.
+VRST rst 0 {rst_on*vddl}
+VSMP smp 0 {smp_on*vddl}
+VCODE t5 0 {vddl}
+VCODEL t_low 0 0
 
-* SIGNAL PATH
-XBIAS ibias ib_ctia ib_dac vdda 0 bias
-XCGM vbn vcn vdda 0 cgm_bias
-XCTIA det vref ctia_out rst rstb ib_ctia vdda 0 ctia
-XSH ctia_out hold smp smpb vdda 0 sample_hold
-XBUF hold out out lda ldb vbn vcn vdda 0 col_buffer
-XDAC lda ldb code_low code_low code_low code_low code_low code5 ib_dac vdda vddl 0 trim_dac
+* CHANNEL
+XDUT vdda vddl 0 det vref ibias rst smp t_low t_low t_low t_low t_low t5 out melca_channel
 CBUS out 0 2p                 ; column bus
-CW_DET det 0 10f              ; estimated wire load, as in the channel
-CW_CTIA ctia_out 0 15f        ; estimated wire load, as in the channel
-CW_HOLD hold 0 10f            ; estimated wire load, as in the channel
 
 * OPERATING POINT OF THE INTEGRATION STATE
 * With RST low nothing sets the CTIA output at DC. 1 TOhm across Cint gives it an
 * operating point, and being noiseless with its pole under 1 Hz it changes no term.
-RDC det ctia_out 1T noisy=0
+RDC det xdut.ctia_out 1T noisy=0

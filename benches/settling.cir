@@ -5,22 +5,9 @@ Column buffer settling after a 1.2 V hold step into 2 pF
 .include spice/trim_dac.spice
 .include spice/sample_hold.spice
 
-* SUPPLIES AND BIAS
-vdda vdda 0 {vdd}
-vddl vddl 0 {vddl}
-ibias vdda ibias 10u
-xbias ibias ibctia iref vdda 0 bias
-xctiaload ibctia ibctia vdda vdda sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; stands in for the CTIA bias diode
-xcgm vbn vcn vdda 0 cgm_bias
+.include benches/buffer_bias.inc
 
-* CODE 32
-rb5 vddl b5 1k
-rb4 b4 0 1k
-rb3 b3 0 1k
-rb2 b2 0 1k
-rb1 b1 0 1k
-rb0 b0 0 1k
-xdac lda ldb b0 b1 b2 b3 b4 b5 iref vdda vddl 0 trim_dac
+.include benches/dac_code32.inc
 
 * SAMPLE SWITCH HELD ON
 rsmp vdda smp 1k

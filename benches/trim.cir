@@ -4,12 +4,7 @@ Trim DAC transfer over all 64 codes at the buffer output
 .include spice/col_buffer.spice
 .include spice/trim_dac.spice
 
-* SUPPLIES AND BIAS
-vdda vdda 0 {vdd}
-vddl vddl 0 {vddl}
-ibias vdda ibias 10u
-xbias ibias ibctia iref vdda 0 bias
-xctiaload ibctia ibctia vdda vdda sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; stands in for the CTIA bias diode
+.include benches/buffer_bias.inc
 
 * CODE
 vb0 sb0 0 0
@@ -27,7 +22,6 @@ rb5 sb5 b5 1k
 xdac lda ldb b0 b1 b2 b3 b4 b5 iref vdda vddl 0 trim_dac
 
 * FOLLOWER
-xcgm vbn vcn vdda 0 cgm_bias
 vin in 0 1.2
 rin in inp 1k
 chold inp 0 1p

@@ -110,6 +110,16 @@ No operating point with the logic
   the channel, linearity, power and start-up benches start from zero (uic), as at power-on,
   and the dac_bridge reads unknown outputs as high.
 
+Offset readings quantised to 10 uV
+  The offset bench first read OUT through a $& variable, which keeps six digits, so every
+  reading was rounded to 10 uV. Fix: the deck prints OUT minus VREF in uV.
+
+Noise analysis aborted
+  The first noise decks named a .noise input source with no AC value, and ngspice aborted the
+  analysis. The integration state also had no operating point, as nothing sets the CTIA output
+  at DC with RST low. Fix: the input source carries ac 1, and a noiseless 1 TOhm across Cint
+  sets the operating point with its pole under 1 Hz.
+
 Decks with failed measures
   A measure that fails keeps no value, and a figure computed from it would be stale or empty.
   Every figure of the channel benches is computed from measures of the same run, and a

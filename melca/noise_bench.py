@@ -79,6 +79,7 @@ def deck(header, netlist, rig, phases, analysis, probes):
     return f"""MELCA noise, {phases}
 .include {header}
 .include {netlist}
+.include spice/melca_channel.spice
 .param {phases}
 .include {rig}
 {analysis}
@@ -123,9 +124,9 @@ def main() -> int:
         pair = gates_on(cells, "ctia", "DET")
 
         # CAPACITANCES AT THIS CORNER
-        probes = [f"let cint_f = @c.xctia.{cint}.c1[capacitance]",
-                  f"let hold_f = @c.xsh.{hold}.c1[capacitance]", "let gate_f = 0"]
-        probes += [f"let gate_f = gate_f + @n.xctia.{device}.n{model}[cgg]"
+        probes = [f"let cint_f = @c.xdut.xctia.{cint}.c1[capacitance]",
+                  f"let hold_f = @c.xdut.xsh.{hold}.c1[capacitance]", "let gate_f = 0"]
+        probes += [f"let gate_f = gate_f + @n.xdut.xctia.{device}.n{model}[cgg]"
                    for device, model in pair]
         probes += [f'echo "{name} = $&{name}"' for name in ("cint_f", "hold_f", "gate_f")]
         text = deck(header, netlist_path, "benches/noise_rig.inc", "rst_on=1 smp_on=0", "",
@@ -144,7 +145,7 @@ def main() -> int:
         # OTA NOISE AT THE SAMPLE
         # The noise below 1/(2 pi t_int) is removed by the reset of the next frame.
         _, (freq, density) = noise_run(folder, header, netlist_path, "sample",
-                                       "rst_on=0 smp_on=1", "hold")
+                                       "rst_on=0 smp_on=1", "xdut.hold")
         low_hz = 1 / (2 * np.pi * INTEGRATION_S)
         sample_ota = cint_f * rms_from_density(freq, density, low_hz=low_hz) / ELECTRON
 
