@@ -38,7 +38,7 @@ Its corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 0 C, wcs passives) and fast (
 | mean code step, lsb_mv (mV) | 0.53 to 0.80 planned | 0.655 | 0.735 | 0.587 | trim |
 | linearity, 1 to 50 nA (% of 1.25 V) | at most 0.3 | 0.020 | 0.012 | 0.025 | linearity |
 | settling 80 ns after a 1.2 V step (mV) | at most 1 | 0.113 | 0.089 | 0.088 | settling |
-| input-referred noise at 85 C (e- rms) | at most 800 (600 stretch) | 791 | 787 | 793 | noise |
+| input-referred noise at 85 C (e- rms) | at most 800 (600 stretch) | 790 | 787 | 793 | noise |
 | power, 10 MHz readout (mW) | at most 1.6 | 1.11 | not run | not run | power |
 | CTIA phase margin (deg) | at least 60 | 76.0 | 76.2 | 75.4 | ctia_loop |
 | buffer phase margin (deg) | at least 60 | 75.9 | 81.3 | 70.2 | buffer_loop |
