@@ -10,6 +10,10 @@ TRIM_TEMP = 27
 READ_TEMPS = (0, 27, 85)
 UNTRIMMED_CODE = 32
 
+# ngspice transients carry no noise, so one dark frame is the mean of any number of them
+# and each code is read once. On the tester every reading averages trim.FRAMES frames.
+NOISELESS_FRAMES = 1
+
 
 def environment(name: str) -> str:
     value = os.environ.get(name)
@@ -24,7 +28,7 @@ def reading_deck(header: str, netlist: str, code: int, temp_c: float) -> str:
 .include {header}
 .temp {temp_c}
 .include {netlist}
-.include spice/melca_channel.spice
+{ngspice.channel_parents()}.include spice/melca_channel.spice
 .include sg13g2_stdcell.spice
 .param {bits}
 .include benches/offset_frames.inc
@@ -63,15 +67,17 @@ def main() -> int:
     channel = Channel(folder, header, netlist)
 
     try:
-        untrimmed = mean_offset(UNTRIMMED_CODE, channel.read(UNTRIMMED_CODE), VREF)
-        result = trim(channel.read, VREF)
+        untrimmed = mean_offset(UNTRIMMED_CODE, channel.read(UNTRIMMED_CODE), VREF,
+                                NOISELESS_FRAMES)
+        result = trim(channel.read, VREF, frames=NOISELESS_FRAMES)
         trimmed = {}
         for temp_c in READ_TEMPS:
             channel.temp_c = temp_c
             if temp_c == TRIM_TEMP:
                 trimmed[temp_c] = result.offset_v
             else:
-                trimmed[temp_c] = mean_offset(result.code, channel.read(result.code), VREF)
+                trimmed[temp_c] = mean_offset(result.code, channel.read(result.code), VREF,
+                                              NOISELESS_FRAMES)
     except (TrimError, ngspice.SimulationError) as error:
         print(f"offset bench failed: {error}", file=sys.stderr)
         return 1

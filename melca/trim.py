@@ -1,11 +1,20 @@
 import math
 from dataclasses import dataclass, field
-from typing import Callable, Iterable, Sequence
+from typing import Callable, Sequence
 
 CODES = 64
 FIRST_CODE = 16
 SECOND_CODE = 48
 LIMIT_V = 0.5e-3
+
+# One dark frame carries about 0.44 mV rms at OUT, so a reading averages 128 frames
+# (0.04 mV rms) before it is compared with the 0.5 mV limit.
+FRAMES = 128
+
+# Dark readings outside this window sit on a rail of the buffer (its input pair leaves
+# saturation under 1.06 V, its output stage over 2.8 V), so they carry no offset.
+RAIL_LOW_V = 1.0
+RAIL_HIGH_V = 2.8
 
 
 class TrimError(ValueError):
@@ -20,9 +29,12 @@ class TrimResult:
     stepped: bool = False
 
 
-def mean_offset(code: int, readings: Iterable, target_v: float) -> float:
+def mean_offset(code: int, readings: Sequence, target_v: float, frames: int = FRAMES) -> float:
+    """Mean dark offset of the frames read at one code."""
     if readings is None:
         raise TrimError(f"no dark reading at code {code}")
+    if isinstance(readings, (str, bytes)) or not hasattr(readings, "__len__"):
+        raise TrimError(f"garbled dark reading at code {code}: {readings!r} is not a list of frames")
     values = []
     for reading in readings:
         try:
@@ -34,7 +46,12 @@ def mean_offset(code: int, readings: Iterable, target_v: float) -> float:
         values.append(value)
     if not values:
         raise TrimError(f"no dark reading at code {code}")
-    return sum(values) / len(values) - target_v
+    if len(values) < frames:
+        raise TrimError(f"{len(values)} dark frames at code {code}, {frames} needed")
+    mean = sum(values) / len(values)
+    if not RAIL_LOW_V < mean < RAIL_HIGH_V:
+        raise TrimError(f"saturated dark reading at code {code}: {mean:.4f} V")
+    return mean - target_v
 
 
 def interpolate_code(first: tuple, second: tuple) -> int:
@@ -51,32 +68,40 @@ def interpolate_code(first: tuple, second: tuple) -> int:
 
 def trim(read: Callable[[int], Sequence], target_v: float,
          first_code: int = FIRST_CODE, second_code: int = SECOND_CODE,
-         limit_v: float = LIMIT_V) -> TrimResult:
+         limit_v: float = LIMIT_V, frames: int = FRAMES) -> TrimResult:
     """Trim one column.
 
-    read(code) sets the code, runs dark frames and returns their output voltages.
+    read(code) sets the code, runs at least frames dark frames and returns their output
+    voltages. A column that still misses limit_v after the one step raises TrimError.
     """
     result = TrimResult(code=-1, offset_v=math.nan)
 
+    def reading(code):
+        result.readings[code] = mean_offset(code, read(code), target_v, frames)
+        return result.readings[code]
+
     # TWO CODES
     for code in (first_code, second_code):
-        result.readings[code] = mean_offset(code, read(code), target_v)
+        reading(code)
 
     # INTERPOLATE AND SET
     code = interpolate_code((first_code, result.readings[first_code]),
                             (second_code, result.readings[second_code]))
-    offset = result.readings[code] = mean_offset(code, read(code), target_v)
+    offset = reading(code)
 
     # VERIFY, ONE STEP
     if abs(offset) > limit_v:
         neighbour = code - 1 if offset > 0 else code + 1
         if 0 <= neighbour < CODES:
-            stepped = mean_offset(neighbour, read(neighbour), target_v)
+            stepped = reading(neighbour)
             if abs(stepped) < abs(offset):
                 code, offset = neighbour, stepped
-                result.readings[code] = stepped
                 result.stepped = True
 
     result.code = code
     result.offset_v = offset
+    if abs(offset) > limit_v:
+        if code in (0, CODES - 1):
+            raise TrimError(f"out of trim range: {offset * 1e3:.3f} mV left at code {code}")
+        raise TrimError(f"{offset * 1e3:.3f} mV left at code {code} after one step")
     return result

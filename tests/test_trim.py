@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from melca.trim import TrimError, interpolate_code, mean_offset, trim
+from melca.trim import FRAMES, TrimError, interpolate_code, mean_offset, trim
 
 VREF = 1.20
 LSB = 0.64e-3
@@ -26,7 +26,7 @@ def reader(output, calls=None):
     def read(code):
         if calls is not None:
             calls.append(code)
-        return [output(code)] * 4
+        return [output(code)] * FRAMES
 
     return read
 
@@ -82,7 +82,7 @@ def test_trim_codes_swapped():
 
 def test_missing_reading_fails():
     def read(code):
-        return None if code == 48 else [VREF]
+        return None if code == 48 else [VREF] * FRAMES
 
     with pytest.raises(TrimError, match="no dark reading at code 48"):
         trim(read, VREF)
@@ -96,15 +96,57 @@ def test_empty_reading_fails():
 @pytest.mark.parametrize("garbled", ["1.2O1", math.nan, None, "inf"])
 def test_garbled_reading_fails(garbled):
     with pytest.raises(TrimError, match="garbled dark reading at code 16"):
-        mean_offset(16, [VREF, garbled], VREF)
+        mean_offset(16, [VREF] * FRAMES + [garbled], VREF)
 
 
 def test_garbled_reading_stops_trim():
     with pytest.raises(TrimError, match="garbled"):
-        trim(lambda code: ["1.2013 V"], VREF)
+        trim(lambda code: ["1.2013 V"] * FRAMES, VREF)
 
 
 def test_falling_dac_fails():
     output = synthetic_channel(2e-3, lsb_v=-LSB)
     with pytest.raises(TrimError, match="does not rise"):
+        trim(reader(output), VREF)
+
+
+def test_non_list_reading_fails():
+    with pytest.raises(TrimError, match="not a list of frames"):
+        trim(lambda code: VREF + 1e-3, VREF)
+
+
+def test_too_few_frames_fail():
+    with pytest.raises(TrimError, match=f"127 dark frames at code 16, {FRAMES} needed"):
+        trim(lambda code: [VREF] * (FRAMES - 1), VREF)
+
+
+def test_frame_mean_is_the_reading():
+    # frames alternate 1 mV either side of a 0.3 mV offset
+    frames = [VREF + 0.3e-3 + (1e-3 if index % 2 else -1e-3) for index in range(FRAMES)]
+    assert mean_offset(16, frames, VREF) == pytest.approx(0.3e-3)
+
+
+# COLUMNS THAT CANNOT BE TRIMMED
+
+@pytest.mark.parametrize("offset_mv, code", [(30.0, 0), (-30.0, 63)])
+def test_offset_beyond_span_fails(offset_mv, code):
+    with pytest.raises(TrimError, match=f"out of trim range: .* at code {code}"):
+        trim(reader(synthetic_channel(offset_mv * 1e-3)), VREF)
+
+
+@pytest.mark.parametrize("rail_v", [0.02, 2.95])
+def test_reading_stuck_at_a_rail_fails(rail_v):
+    with pytest.raises(TrimError, match="saturated dark reading at code 16"):
+        trim(reader(lambda code: rail_v), VREF)
+
+
+def test_flat_reading_fails():
+    with pytest.raises(TrimError, match="does not rise"):
+        trim(reader(lambda code: VREF + 5e-3), VREF)
+
+
+def test_miss_after_one_step_fails():
+    # DNL leaves 0.9 mV at the interpolated code 20 and 0.7 mV at 19
+    output = synthetic_channel(7.3e-3, dnl={19: 1.4e-3, 20: 0.96e-3})
+    with pytest.raises(TrimError, match="left at code 19 after one step"):
         trim(reader(output), VREF)
