@@ -2,7 +2,7 @@ BUILD := build/cosim
 RTL := rtl/frame_timer.sv rtl/trim_reg.sv rtl/melca_logic.sv
 PYTHON ?= python3
 
-.PHONY: all setup cosim channel test signoff clean
+.PHONY: all setup cosim layout plot channel test signoff clean
 
 all: cosim
 
@@ -21,6 +21,20 @@ cosim: $(BUILD)/melca_logic.vvp
 $(BUILD)/melca_logic.vvp: $(RTL)
 	mkdir -p $(BUILD)
 	iverilog -g2012 -Wall -s melca_logic -o $@ $(RTL)
+
+# LAYOUT
+# The kit's PCells load only in a Python that has the klayout module.
+PYTHON_EXE ?= python3
+LAYOUT_CELLS := ctia_ota ctia_network sample_hold col_buffer
+
+layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/core.py
+	$(PYTHON_EXE) -m layout.core $*
+
+# The committed picture of the drawn cells, doc/core_layout.png, is made by this target.
+plot: layout
+	$(PYTHON_EXE) -m layout.plot doc/core_layout.png
 
 # MAIN JOB AND TESTS
 channel: setup cosim

@@ -1,4 +1,5 @@
 MELCA channel: dark, 50 nA and dark frames with its logic
+.include spice/ctia.spice
 .include spice/melca_channel.spice
 .include benches/logic_drive.inc
 .include benches/channel_rig.inc
@@ -11,30 +12,42 @@ VDDL vddl 0 {vddl}
 IBIAS vdda ibias 10u
 
 * DETECTOR CURRENT
+* Dark, dark, 50 nA, dark. The first frame lies within the channel's start-up from zero
+* (about 5 us), so the second frame is the dark reference.
 * Steps fall 0.2 us into the reset of a frame, so each frame integrates one current.
-IDET det dcom PWL(0 0 {first+frame+0.2u} 0 {first+frame+0.21u} 50n
-+ {first+2*frame+0.2u} 50n {first+2*frame+0.21u} 0)
+IDET det dcom PWL(0 0 {first+2*frame+0.2u} 0 {first+2*frame+0.21u} 50n
++ {first+3*frame+0.2u} 50n {first+3*frame+0.21u} 0)
 
 * The co-simulated logic has no outputs at the operating point, and with RST low there
 * the integrator has no DC path. The run starts from zero (uic) as at power-on instead.
-.tran 10n 18.6u uic
-.save v(out) v(smp) v(vref) v(vddl)
+.tran 10n 24.2u uic
+.save v(out) v(smp) v(vref) v(vddl) v(det)
 
 .control
 run
 
 * READ EACH FRAME 1 US INTO THE NEXT HOLD
 let logic_mid = mean(v(vddl)) / 2
-meas tran smp_fall0 when v(smp)=$&logic_mid fall=1
 meas tran smp_fall1 when v(smp)=$&logic_mid fall=2
 meas tran smp_fall2 when v(smp)=$&logic_mid fall=3
-let t_read0 = smp_fall0 + 1u
+meas tran smp_fall3 when v(smp)=$&logic_mid fall=4
 let t_read1 = smp_fall1 + 1u
 let t_read2 = smp_fall2 + 1u
-meas tran dark_first find v(out) at=$&t_read0
-meas tran lit find v(out) at=$&t_read1
-meas tran dark_second find v(out) at=$&t_read2
-meas tran vref_read find v(vref) at=$&t_read0
+let t_read3 = smp_fall3 + 1u
+meas tran dark_first find v(out) at=$&t_read1
+meas tran lit find v(out) at=$&t_read2
+meas tran dark_second find v(out) at=$&t_read3
+meas tran vref_read find v(vref) at=$&t_read1
+
+* DET EXCURSION
+* Ch still holds the last frame when SMP rises, and the charge it shares pulls DET off VREF
+* until the CTIA recovers. The pair must stay in its input range there.
+meas tran det_low min v(det) from=$&t_read1 to=$&t_read3
+meas tran det_high max v(det) from=$&t_read1 to=$&t_read3
+let det_low_mv = 1000 * (det_low - vref_read)
+let det_high_mv = 1000 * (det_high - vref_read)
+echo "det_low_mv = $&det_low_mv"
+echo "det_high_mv = $&det_high_mv"
 
 let fullscale_v = lit - dark_first
 let memory_mv = 1000 * (dark_second - dark_first)

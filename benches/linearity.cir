@@ -1,4 +1,5 @@
 MELCA channel linearity over 1 to 50 nA
+.include spice/ctia.spice
 .include spice/melca_channel.spice
 .include benches/logic_drive.inc
 .include benches/channel_rig.inc

@@ -21,6 +21,9 @@ XDUT vdda vddl 0 det vref ibias rst smp t_low t_low t_low t_low t_low t5 out mel
 CBUS out 0 2p                 ; column bus
 
 * OPERATING POINT OF THE INTEGRATION STATE
-* With RST low nothing sets the CTIA output at DC. 1 TOhm across Cint gives it an
-* operating point, and being noiseless with its pole under 1 Hz it changes no term.
-RDC det xdut.ctia_out 1T noisy=0
+* With RST low nothing sets the CTIA output at DC. A noiseless 1 GOhm across Cint gives it
+* an operating point near VREF, as the detector's 1 GOhm sets the DC gain to one. Its pole
+* at 800 Hz lies far under the 32 kHz where the sample band starts, so it changes no term.
+* With 1 TOhm the DC gain was 1000, so a few mV of offset moved the output by volts, and
+* the extracted core found no operating point.
+RDC det xdut.ctia_out 1G noisy=0

@@ -1,4 +1,5 @@
 MELCA channel power at 25 nA with a 10 MHz readout
+.include spice/ctia.spice
 .include spice/melca_channel.spice
 .include benches/logic_drive.inc
 .include benches/channel_rig.inc

@@ -1,4 +1,5 @@
 MELCA channel start-up from a 10 us supply ramp
+.include spice/ctia.spice
 .include spice/melca_channel.spice
 .include benches/logic_drive.inc
 .include benches/channel_rig.inc

@@ -30,10 +30,10 @@ are calculations, not simulations. No limit of the specification was eased.
        carries it. With F = 3.3 this term alone is 820 e- against 800 e-, and a .noise of
        the integration loop alone misses it.
      - blocks noise
-     - The noise bench adds a .noise of the reset state scaled by the DET capacitance. The
-       CTIA targets F of 1.8 or less, and a 2 pF reset load on CTIA_OUT band-limits the
-       reset noise. Budget 550 e-.
-     - The noise bench prints each term, ``reset_ota_e`` among them. The noise arithmetic
+     - The noise bench adds a .noise of the reset state. The CTIA targets F of 1.8 or
+       less, and a reset load on CTIA_OUT band-limits the reset noise (2 pF at first, 12 pF
+       after case 7).
+     - The noise bench prints each term, ``reset_e`` among them. The noise arithmetic
        has a test on an RC of known kT/C.
    * - 3
      - With a CTIA gm of 93 uS, the charge shared with Ch (still holding the last frame) is
@@ -57,8 +57,8 @@ are calculations, not simulations. No limit of the specification was eased.
        2.59 V. Linearity fails by a factor of 20.
      - blocks at a crossing
      - Headroom budgeted at 85 C: top branches at 10 uA or less with Vdsat of at most 0.14 V.
-     - Crossing run outside CI (linearity at ss, 3.0 V, 85 C with wcs capacitors). Not run
-       yet.
+     - Crossing runs outside CI at ss, 3.0 V, 85 C with the low MIM (cap bcs, 0.9 times)
+       and res at each end, recorded in doc/crossings.rst.
    * - 6
      - At VDDA = 3.6 V the level shifters and inverters of the phase drivers see 3.6 V
        across their gates, and the PDK rates sg13_hv gates to 3.3 V for L of at least
@@ -67,3 +67,88 @@ are calculations, not simulations. No limit of the specification was eased.
      - Every device with the whole VDDA on its gate uses at least those lengths.
      - A search of every sg13_hv device in spice/ at this landing found none shorter than
        0.6 um (NMOS) or 0.5 um (PMOS).
+
+Second round
+------------
+
+The plan was revised after the first landing (noise budget, reset load and hold capacitor,
+layout and extracted core, the failure rule of the trim procedure) and read again by a
+reviewer who had no part in it. Cases 7 to 13 come from that round, and case 14 from a
+second reading of the plan against the specification. Their figures are calculations or runs
+of the first landing as the case says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 7
+     - The reset term was scaled by the reset load alone. In reset the OTA also carries the
+       DET capacitance through the closed switch, and the switch's own noise on DET grows
+       with the load as kT · Co · Cd / (Co + Cd), so the two terms are correlated. Taken as
+       one charge the first landing read 697 e- for this term at fast, 85 C, about 804 e- in
+       all.
+     - blocks noise
+     - The frozen charge ((Cd + Cint) · v(DET) - Cint · v(CTIA_OUT)) / Cint is one .noise
+       of the reset state. The reset load is 12 pF of hv NMOS gate and Ch is 2 pF. We hold
+       the total to 720 e- at every corner on the extracted core. The 600 e- stretch row
+       stays listed, because without a reset-level sample the reset term cannot fall under
+       sqrt(kT (Cint + Cd)), about 520 e- at 85 C.
+     - Noise bench at every corner, each term and the DET capacitance printed.
+   * - 8
+     - The CTIA input pair as one row of four 100/0.5 um devices is 38.5 um of n-well on
+       TAIL, a net of its own in every column, so the next column's well needs 1.8 um and the
+       pitch passes 40 um. A DRC of one cell has no neighbour and passes.
+     - loses margin (pitch)
+     - The pair is drawn in two rows, A B over B A. Every layer keeps half its spacing rule
+       from the left and right cell edges.
+     - DRC of two abutted columns.
+   * - 9
+     - One dark frame carries about 0.44 mV rms at OUT. A trim that verifies on one frame
+       fails a column trimmed exactly to zero about a quarter of the time and steps it away,
+       so about 9.5 % of such columns ship outside 0.5 mV. The offset bench reads noiseless
+       transients and cannot show it.
+     - loses margin (test yield)
+     - Every reading of the procedure, the verification included, is the mean of 128 dark
+       frames (0.04 mV rms). A reading with fewer frames fails.
+     - Trim tests of the frame count and of the frame mean. The trim on the model with its
+       noise drawn is not built yet.
+   * - 10
+     - A column offset beyond the trim span got the end code with 9.8 mV left, and a reading
+       stuck at a rail got a code, both with no error.
+     - blocks the procedure's own requirement
+     - The procedure fails the column with its reason: out of trim range, a saturated
+       reading, a reading that does not rise with the code, or a miss after the one step.
+     - Trim tests of each reason, and of a reading that is not a list.
+   * - 11
+     - With VDDA ramped over 10 us and VDDL held at 0 until 50 us, the DAC's lv switch source
+       nodes reached 2.9 to 3.0 V at tt against the lv rating.
+     - loses margin (reliability)
+     - See the failure notes for the cause and the fix in the DAC.
+     - Start-up bench with VDDL late, kept as a row of the channel's configuration.
+   * - 12
+     - The crossing of case 5 was named with wcs capacitors, but the low MIM is cap bcs. There
+       the CTIA output cascode leaves saturation 106 to 127 mV before the top of the range.
+     - cosmetic in the table, loses margin at the crossing
+     - The crossing is run with cap bcs and res at each end.
+     - doc/crossings.rst.
+   * - 13
+     - The offset, settling and noise rows are binding on the extracted core, but they were
+       judged in a configuration that simulates schematics until a layout key is set, and
+       no configuration required DRC and LVS.
+     - blocks those rows on the extracted core
+     - The drawn cells take their layout keys in the channel's configuration, and a
+       configuration of kind analog judges their DRC and LVS with one row on each block.
+     - ``signoff run`` of both configurations in CI.
+   * - 14
+     - Suppose the schematic buffer settles to 0.7 mV at 80 ns and layout parasitics raise
+       it to 1.3 mV, or the input pair has an LVS error. A configuration that simulates
+       schematics passes the settling row in both cases.
+     - blocks settling, offset and noise on the extracted core
+     - As case 13. The extracted netlist comes from the layout of the same run, so a missing
+       or stale layout fails.
+     - ``signoff run`` of both configurations in CI.

@@ -1,10 +1,10 @@
 Design failures
 ===============
 
-Each failure met while building the first transistor-level channel, with its cause and fix.
-The figures in these notes come from schematic runs made while designing, either through
-`signoff sim` on the bench named or on scratch copies of its deck at tt unless a corner is
-named. They are not kept as runs of their own, and the sign-off run gives the current figures.
+Each failure met while building the channel and drawing its core, with its cause and fix.
+Unless a section says otherwise, the figures in these notes come from schematic runs made
+while designing, either through `signoff sim` on the bench named or on scratch copies of its
+deck at tt unless a corner is named. They are not kept as runs of their own, and the sign-off run gives the current figures.
 
 CTIA
 ----
@@ -124,3 +124,76 @@ Decks with failed measures
   A measure that fails keeps no value, and a figure computed from it would be stale or empty.
   Every figure of the channel benches is computed from measures of the same run, and a
   missing one stops the run with an error.
+
+Noise margin and the drawn core
+-------------------------------
+
+The notes below come from `signoff sim` runs while this part was built, on the schematic until
+the cells were drawn and on the extracted cells after.
+
+Reset noise taken as two terms
+  The first noise bench added the OTA noise frozen on DET and the kT/C of Cint as separate
+  terms. Both pass through the reset switch and the reset load, so they are correlated, and
+  taken as one charge ((Cd + Cint) · v(DET) - Cint · v(CTIA_OUT)) / Cint the reset term was
+  697 e- at fast, 85 C, about 804 e- in all. Fix: the bench runs that one probe, the reset load
+  is 12 pF of hv NMOS gate (six 32/15 um devices in place of the 2 pF MIM), and Ch is 2 pF.
+  The schematic then gave 693 to 699 e- at 85 C, and the extracted core 663 to 673 e-.
+
+First dark frame inside the start-up
+  With the 12 pF load the channel bench read a memory of -1.75 mV at fast, because its first
+  dark frame lies within the channel's 5 us start-up from zero and was still 1.9 mV off.
+  Fix: the bench runs dark, dark, 50 nA and dark frames and takes the second frame as its
+  reference. The memory is then 0.115 mV at fast.
+
+DAC switch sources lifted by the unit gates
+  With VDDA ramped over 10 us and VDDL held at 0 until 50 us, the lv switch sources ns0 to ns5
+  reached 3.0 V at tt and 3.3 V at slow, and 2.9 V when both supplies ramped together. While
+  ngate rises each ns has no way down but its own unit, because the lv switches are off or
+  weak and the cascode above a switch only sinks. The quasi-static PSP model gives the drain
+  about 40 % of the 84 um unit's channel charge, far more than the unit's subthreshold current
+  can clear, and the kit's NQS model puts the same node at 0.5 V. Fix: an hv PMOS clamp on
+  each ns (2/0.5 um a unit, gate and well on ngate), which holds the lv nodes under 0.92 V at
+  tt and 1.07 V at slow and leaves the trim outputs unchanged to 0.1 uV.
+
+No operating point in the sample state
+  The noise bench set the CTIA output at DC with 1 TOhm across Cint, which against the
+  detector's 1 GOhm is a DC gain of 1000. With the extracted cells at tt and fast the
+  operating point of the sample state failed, and a leak of 1 TOhm on every node (rshunt)
+  converged to a wrong state that moved the buffer term from 172 to 235 e-. Fix: 1 GOhm
+  across Cint, a DC gain of one with its pole at 800 Hz, far under the sample band. Every
+  term at tt then agrees with the run before within 0.4 e-.
+
+Pedestal bench fed from a bare resistor
+  The first bench of the sample-and-hold alone fed IN through 1 kOhm and read a pedestal
+  change of 1.8 mV at tt and 2.3 mV at fast over the signal range. The half-size dummy
+  cancels the charge of the main switch only when that charge splits as it does in the
+  channel, where CTIA_OUT carries Cint in series with the DET capacitance. Fix: the bench puts
+  that 0.2 pF on IN, and the change is 0.19 to 0.39 mV over the corners.
+
+Bent resistors in the LVS
+  An rppd PCell with bends was extracted at its centre-line length (72.1 um for 69.4 um), and
+  Magic and the kit's model count bends differently, so no bent length met both the LVS and
+  the model. Fix: every long rppd is a chain of straight bars joined on Metal1. Each extra bar
+  adds two heads of about 70 Ohm, so the bars are 0.6 to 0.8 % shorter in sum, which keeps the
+  resistance within 0.8 % and the length within the LVS's 1 %.
+
+Layout rules met while drawing
+  Single-via stacks left pads under the minimum metal area (M2.d to M4.d), so small pads are
+  added on the metals between. The ntap1 PCell draws 0.24 um of n-well round its tap where
+  NW.e1 needs 0.62 um inside thick oxide, so the wells are drawn larger. Gaps of 0.4 to 0.6 um
+  between devices left pSD slivers, so one pSD covers each PMOS row. A substrate tie 0.05 um
+  inside the thick oxide broke TGO.a at the left edge of ctia_network.
+
+Estimated wire loads in the LVS
+  The LVS refuses ideal capacitors, so a drawn cell cannot keep its estimated wire loads.
+  They were removed from ctia_ota, ctia_network and col_buffer once each cell matched, and the
+  benches now take those loads from the extraction (for example 41 fF on DET in place of the
+  20 fF estimate, 7 fF on CTIA_OUT in ctia_network in place of 20 fF).
+
+Planted fault lost to the layout
+  The planted nulling-resistor fault patched spice/col_buffer.spice, but once col_buffer took
+  its layout key the benches simulate the extracted cell, so the patch no longer reached any
+  run. The same slip drawn in layout/col_buffer.py (Rz of 3.1 um) left Magic's extraction of
+  the patched cell running for over 25 minutes, and that run was stopped. The circuit fault
+  is now a swapped complement on the DAC's MSB, which stays a schematic, and the layout fault
+  is a slip in the names of the CTIA pair's crossover.

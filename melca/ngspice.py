@@ -73,3 +73,26 @@ def run(deck: str, folder: Path, name: str, expect: tuple = (), timeout: int = 1
     if missing:
         raise SimulationError(f"{name}: no figure {', '.join(missing)} (log {log})")
     return figures
+
+
+def subcircuit(path: Path, name: str) -> str:
+    """The text of one .subckt block of a SPICE file, from its .subckt line to its .ends."""
+    lines, inside = [], False
+    for line in (ROOT / path).read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == name:
+            inside = True
+        if inside:
+            lines.append(line)
+            if words and words[0].lower() == ".ends":
+                return "\n".join(lines) + "\n"
+    raise SimulationError(f"no subcircuit {name} in {path}")
+
+
+def channel_parents() -> str:
+    """Levels above the listed cells, which the command benches write into their decks.
+
+    The parent ctia joins the two drawn CTIA halves, so it is never a listed cell and the
+    netlist that signoff gives holds only its halves.
+    """
+    return subcircuit(Path("spice/ctia.spice"), "ctia")

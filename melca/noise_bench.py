@@ -67,6 +67,38 @@ def capacitor(cells: dict, cell: str, plus: str, minus: str) -> str:
     raise ngspice.SimulationError(f"no cap_cmim from {plus} to {minus} in {cell}")
 
 
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+         "p": 1e-12, "f": 1e-15, "a": 1e-18}
+
+
+def spice_value(text: str) -> float:
+    number = text.lower()
+    number = number[:-1] if number.endswith("ff") else number      # Magic writes fF
+    for suffix in sorted(SCALE, key=len, reverse=True):
+        if number.endswith(suffix):
+            return float(number[:-len(suffix)]) * SCALE[suffix]
+    return float(number)
+
+
+def plain_capacitance(cells: dict, cell: str, node: str) -> float:
+    """Sum of the plain C elements (wire estimates or extracted) that touch node."""
+    total = 0.0
+    for path, value, nodes in devices(cells, cell):
+        if path.split(".")[-1].startswith("c") and len(nodes) == 2 and node in nodes:
+            total += spice_value(value)
+    return total
+
+
+def junctions_on(cells: dict, cell: str, node: str) -> list:
+    """MOS junctions on node as (path, model, 'cjd' or 'cjs')."""
+    found = []
+    for path, model, nodes in devices(cells, cell):
+        if model.startswith("sg13_") and len(nodes) == 4:
+            found += [(path, model, "cjd")] if nodes[0] == node else []
+            found += [(path, model, "cjs")] if nodes[2] == node else []
+    return found
+
+
 def gates_on(cells: dict, cell: str, node: str) -> list:
     found = [(path, model) for path, model, nodes in devices(cells, cell)
              if model.startswith("sg13_") and len(nodes) == 4 and nodes[1] == node]
@@ -79,7 +111,7 @@ def deck(header, netlist, rig, phases, analysis, probes):
     return f"""MELCA noise, {phases}
 .include {header}
 .include {netlist}
-.include spice/melca_channel.spice
+{ngspice.channel_parents()}.include spice/melca_channel.spice
 .param {phases}
 .include {rig}
 {analysis}
@@ -101,12 +133,11 @@ def spectrum(folder: Path, name: str) -> tuple:
     return data[:, 0], data[:, 1]
 
 
-def noise_run(folder, header, netlist, name, phases, output, extra=""):
+def noise_run(folder, header, netlist, name, phases, output, analysis=""):
     probe = f"""noise v({output}) VREFS {SWEEP}
 setplot noise1
-wrdata {name}.txt onoise_spectrum
-{extra}"""
-    text = deck(header, netlist, "benches/noise_rig.inc", phases, "", probe)
+wrdata {name}.txt onoise_spectrum"""
+    text = deck(header, netlist, "benches/noise_rig.inc", phases, analysis, probe)
     figures = ngspice.run(text, folder, name)
     return figures, spectrum(folder, f"{name}.txt")
 
@@ -117,30 +148,44 @@ def main() -> int:
     folder = Path(environment("SIGNOFF_DIR"))
     temp_c = float(environment("SIGNOFF_TEMP"))
     cells = subcircuits(Path(netlist_path).read_text())
+    cells.update(subcircuits(ngspice.channel_parents()))
+    cells.update(subcircuits(Path("spice/melca_channel.spice").read_text()))
 
     try:
         cint = capacitor(cells, "ctia", "DET", "OUT")
         hold = capacitor(cells, "sample_hold", "HOLD", "VSS")
-        pair = gates_on(cells, "ctia", "DET")
+        pair = gates_on(cells, "melca_channel", "DET")
+        junctions = junctions_on(cells, "melca_channel", "DET")
+        wire_f = plain_capacitance(cells, "melca_channel", "DET")
 
         # CAPACITANCES AT THIS CORNER
         probes = [f"let cint_f = @c.xdut.xctia.{cint}.c1[capacitance]",
-                  f"let hold_f = @c.xdut.xsh.{hold}.c1[capacitance]", "let gate_f = 0"]
-        probes += [f"let gate_f = gate_f + @n.xdut.xctia.{device}.n{model}[cgg]"
+                  f"let hold_f = @c.xdut.xsh.{hold}.c1[capacitance]",
+                  "let gate_f = 0", "let junction_f = 0"]
+        probes += [f"let gate_f = gate_f + @n.xdut.{device}.n{model}[cgg]"
                    for device, model in pair]
-        probes += [f'echo "{name} = $&{name}"' for name in ("cint_f", "hold_f", "gate_f")]
+        probes += [f"let junction_f = junction_f + @n.xdut.{device}.n{model}[{side}]"
+                   for device, model, side in junctions]
+        probes += [f'echo "{name} = $&{name}"'
+                   for name in ("cint_f", "hold_f", "gate_f", "junction_f")]
         text = deck(header, netlist_path, "benches/noise_rig.inc", "rst_on=1 smp_on=0", "",
                     "\n".join(probes))
-        figures = ngspice.run(text, folder, "capacitance", expect=("cint_f", "hold_f", "gate_f"))
+        figures = ngspice.run(text, folder, "capacitance",
+                              expect=("cint_f", "hold_f", "gate_f", "junction_f"))
         cint_f, hold_f = figures["cint_f"], figures["hold_f"]
-        det_f = DETECTOR_F + figures["gate_f"] + 20e-15    # wire estimates of the channel and CTIA
+        det_f = DETECTOR_F + figures["gate_f"] + figures["junction_f"] + wire_f
 
         # ngspice has no periodic noise analysis, so each switched state is analysed on its own.
 
-        # OTA NOISE FROZEN ON DET AT RESET RELEASE
+        # CHARGE FROZEN ON DET AT RESET RELEASE
+        # One .noise of the charge that the integrator later reads, so the OTA and the reset
+        # switch keep their correlation through the reset load. The probe sources are bench
+        # arithmetic, not part of the channel.
+        charge = f"""EQDET qdet 0 det 0 {(det_f + cint_f) / cint_f}
+EQOUT qcharge qdet xdut.ctia_out 0 -1"""
         _, (freq, density) = noise_run(folder, header, netlist_path, "reset",
-                                       "rst_on=1 smp_on=0", "det")
-        reset_ota = det_f * rms_from_density(freq, density) / ELECTRON
+                                       "rst_on=1 smp_on=0", "qcharge", analysis=charge)
+        reset = cint_f * rms_from_density(freq, density) / ELECTRON
 
         # OTA NOISE AT THE SAMPLE
         # The noise below 1/(2 pi t_int) is removed by the reset of the next frame.
@@ -158,17 +203,18 @@ def main() -> int:
         return 1
 
     terms = {
-        "reset_ota_e": reset_ota,
+        "reset_e": reset,
         "sample_ota_e": sample_ota,
         "buffer_e": buffer,
-        "reset_ktc_e": ktc_electrons(cint_f, temp_c),
         "sampling_ktc_e": ktc_electrons(hold_f, temp_c, referred_by_f=cint_f),
         "shunt_e": shunt_electrons(SHUNT_OHM, INTEGRATION_S, temp_c),
     }
     for name, value in terms.items():
         print(f"{name} = {value:.1f}")
     print(f"cint_ff = {cint_f * 1e15:.2f}")
+    print(f"hold_pf = {hold_f * 1e12:.3f}")
     print(f"det_pf = {det_f * 1e12:.3f}")
+    print(f"det_wire_ff = {wire_f * 1e15:.2f}")
     print(f"input_electrons = {rss(terms.values()):.1f}")
     return 0
 

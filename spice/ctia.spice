@@ -57,11 +57,6 @@ XM5   PL   GL   VDDA VDDA sg13_hv_pmos w=30u l=0.5u ng=4 as=7.95p ad=5.7p ps=47.
 XM6   PR   GL   VDDA VDDA sg13_hv_pmos w=30u l=0.5u ng=4 as=7.95p ad=5.7p ps=47.12u pd=31.52u
 XM7   GL   IB   PL   VDDA sg13_hv_pmos w=30u l=0.5u ng=4 as=7.95p ad=5.7p ps=47.12u pd=31.52u
 XM8   OUT  IB   PR   VDDA sg13_hv_pmos w=30u l=0.5u ng=4 as=7.95p ad=5.7p ps=47.12u pd=31.52u
-
-* WIRE LOAD ESTIMATES
-CWF1  FL   VSS  5f
-CWF2  FR   VSS  5f
-CWG   GL   VSS  5f
 .ends ctia_ota
 
 .subckt ctia_network DET OUT RST RSTB VSS
@@ -77,13 +72,18 @@ XNSD  DET  RSTB DET  VSS  sg13_hv_nmos w=2.1u l=0.6u as=0.714p ad=0.714p ps=4.88
 
 * RESET LOAD
 * RG delays the load switch by about 5 ns, so the reset switch opens while OUT still
-* carries the 2 pF. Its charge then splits against a stiff OUT and the pedestal holds
+* carries the load. Its charge then splits against a stiff OUT and the pedestal holds
 * within 0.1 mV from 0 to 85 C (1.6 mV when both switches open together).
 XRG   RST  RLG  VSS  rppd w=0.5u l=194u                                                        ; 100k
 XNRL  OUT  RLG  RL   VSS  sg13_hv_nmos w=16u l=0.6u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u  ; wide, its gate is the delay capacitor
-XCRL  RL   VSS  cap_cmim w=36.46u l=36.46u                                                     ; 2 pF
 
-* WIRE LOAD ESTIMATES
-CWD   DET  VSS  10f
-CWO   OUT  VSS  20f
+* The load only band-limits the reset noise and needs no linearity, so it is an hv NMOS
+* gate rather than MIM. RL rests near VREF, which keeps the channel inverted (4.1 fF/um2
+* at 1.2 V, 3.9 at ss).
+XCL1  VSS  RL   VSS  VSS  sg13_hv_nmos w=32u l=15u ng=2 as=8.16p ad=5.44p ps=66.72u pd=33.36u  ; 2 pF each, 12 pF in all
+XCL2  VSS  RL   VSS  VSS  sg13_hv_nmos w=32u l=15u ng=2 as=8.16p ad=5.44p ps=66.72u pd=33.36u
+XCL3  VSS  RL   VSS  VSS  sg13_hv_nmos w=32u l=15u ng=2 as=8.16p ad=5.44p ps=66.72u pd=33.36u
+XCL4  VSS  RL   VSS  VSS  sg13_hv_nmos w=32u l=15u ng=2 as=8.16p ad=5.44p ps=66.72u pd=33.36u
+XCL5  VSS  RL   VSS  VSS  sg13_hv_nmos w=32u l=15u ng=2 as=8.16p ad=5.44p ps=66.72u pd=33.36u
+XCL6  VSS  RL   VSS  VSS  sg13_hv_nmos w=32u l=15u ng=2 as=8.16p ad=5.44p ps=66.72u pd=33.36u
 .ends ctia_network

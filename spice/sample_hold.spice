@@ -13,6 +13,6 @@ XN2 HOLD SMPB HOLD VSS sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.
 XP2 HOLD SMP HOLD VDDA sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; half of XP1
 
 * HOLD CAPACITOR
-XCH HOLD VSS cap_cmim w=25.82u l=25.82u   ; 1.00 pF at 1.5 fF/um2, sampling kT/C of 88 e- referred to Cint
+XCH HOLD VSS cap_cmim w=36.52u l=36.52u   ; 2.0 pF, sampling kT/C and the OTA noise at the sample both fall with it
 
 .ends sample_hold
