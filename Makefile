@@ -37,14 +37,15 @@ plot: layout
 	$(PYTHON_EXE) -m layout.plot doc/core_layout.png
 
 # MAIN JOB AND TESTS
-channel: setup cosim
+channel: setup cosim layout
 	signoff sim signoff/melca.toml channel --corner tt
 
 test: setup cosim
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup cosim
+signoff: setup cosim layout
 	signoff run signoff/melca.toml
+	signoff run signoff/core.toml
 
 clean:
 	rm -rf build

@@ -10,7 +10,7 @@ MELCA channel start-up with VDDA first and VDDL late
 .param t_vddl=50u
 .param t_up={t_vddl+ramp}
 .param t_release={t_up+0.2u}
-.param t_stop={t_up+28u}
+.param t_stop={t_up+8u}
 
 * SUPPLIES FROM ZERO
 VDDA vdda 0 PWL(0 0 {ramp} {vdd})

@@ -12,8 +12,8 @@ are ratioed from IBIAS, so the trim step 2 · I_unit · R / k holds over tempera
             VREF                               SMP (VDDL)                TRIM[5:0] (VDDL)
               |                                    |                         |
  DET --+---[+ CTIA -]--- CTIA_OUT ---[TG S&H + half dummy]--- HOLD ---[buffer, 2-stage Miller]--- OUT -> 2 pF bus
-       |    |  Cint 200 fF  |              Ch 1 pF               first-stage load <- trim DAC
-       |    +--[reset sw]---+--[sw]-- reset load 2 pF  <- RST (VDDL)
+       |    |  Cint 200 fF  |              Ch 2 pF               first-stage load <- trim DAC
+       |    +--[reset sw]---+--[sw]-- reset load 12 pF (hv MOS)  <- RST (VDDL)
   detector (bench)         bias (IBIAS 10 uA) + constant-gm cell
   I, 1 pF, 1 GOhm          phase drivers (VDDL to VDDA) for RST and SMP
                            frame_timer + trim_reg (SystemVerilog, co-simulated in ngspice)
@@ -57,15 +57,17 @@ are not built yet, and `signoff/pending` lists them with every row they hold ope
 ## Getting started
 
 ```
-make channel    # installs the Python packages, builds the logic, runs the channel bench at tt
+make channel    # installs the Python packages, builds the logic and the layout, runs the channel bench at tt
 make test       # the tests that CI runs
 ```
 
 The machine needs ngspice 45 with its XSPICE code models, Icarus Verilog, Python 3 with pip,
-the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the sign-off command of this
-project. `make signoff` runs `signoff run signoff/melca.toml`. Its last line is the verdict,
-and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in
-`signoff/pending`.
+the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, a Python with the klayout module
+(`$PYTHON_EXE`), and `signoff`, the sign-off command of this project. `make layout` draws the
+four core cells into `build/gds/`, and `make signoff` runs `signoff run` on
+`signoff/melca.toml` (the channel) and `signoff/core.toml` (the drawn cells). Each run's last
+line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+failure stands in `signoff/pending`.
 
 ## Contents
 
@@ -73,11 +75,12 @@ and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stand
 |---|---|
 | spice/ | one leaf block a file, and `melca_channel.spice` which joins them |
 | rtl/ | `frame_timer`, `trim_reg` and the `melca_logic` wrapper for d_cosim |
-| benches/ | ngspice decks and the includes they share |
+| benches/ | ngspice decks and the includes they share, and the crossings configuration |
+| layout/ | `core.py`, the klayout.db script that draws the core, one module a cell, and `plot.py` |
 | melca/ | the trim procedure, the noise arithmetic and the offset and noise command benches |
-| signoff/ | `melca.toml`, the locked limits and the pending list |
+| signoff/ | `melca.toml`, `core.toml`, the locked limits and the pending list |
 | tests/ | pytest tests and the planted faults |
-| doc/ | design review and failure notes |
+| doc/ | design review, failure notes, crossings and the layout picture |
 
 ## Channel ports
 
@@ -97,6 +100,12 @@ and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stand
 
 `melca.trim.trim` reads the dark output at codes 16 and 48, interpolates the code that zeroes
 the offset against VREF, sets it and reads again. Where the reading misses 0.5 mV it reads the
-neighbouring code toward zero and keeps the better one. The offset bench runs it on the
-transistors at 27 C at each corner's process and supply, then reads the trimmed code at 0 and
-85 C with the same mismatch draw.
+neighbouring code toward zero and keeps the better one. Every reading, the verification
+included, is the mean of 128 dark frames (one frame carries about 0.44 mV rms at OUT), and a
+reading with fewer frames fails. A column fails with its reason, and gets no code, where the
+offset still misses 0.5 mV after the one step, where a reading sits outside 1.0 to 2.8 V (a
+rail of the buffer), or where the output does not rise with the code.
+
+The offset bench runs the procedure on the transistors at 27 C at each corner's process and
+supply, then reads the trimmed code at 0 and 85 C with the same mismatch draw. ngspice
+transients carry no noise, so the bench reads each code once.
