@@ -6,6 +6,9 @@ CTIA noise on DET in reset
 * add far less noise than the 1 GOhm of the detector.
 .option rshunt=1e12
 
+* .noise runs only on Sparse, and the configuration asks for KLU.
+.option sparse
+
 * SUPPLIES AND BIAS
 VDDA vdda 0 {vdd}
 VREF vref 0 dc 1.2 ac 1

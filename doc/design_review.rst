@@ -3,7 +3,7 @@ Design review
 
 The architecture was reviewed before design work by reviewers who had no part in it. They
 worked concrete cases through the plan and reported only faults they could show. Each case
-below was recomputed by hand and the plan carries the fix, so the figures in the failing cases
+below was recomputed and the plan carries the fix, so the figures in the failing cases
 are calculations, not simulations. No limit of the specification was eased.
 
 .. list-table::
@@ -128,8 +128,11 @@ of the first landing as the case says.
      - With VDDA ramped over 10 us and VDDL held at 0 until 50 us, the DAC's lv switch source
        nodes reached 2.9 to 3.0 V at tt against the lv rating.
      - loses margin (reliability)
-     - See the failure notes for the cause and the fix in the DAC.
-     - Start-up bench with VDDL late, kept as a row of the channel's configuration.
+     - A run showed the cause: each switch source floats while the unit gate rises, and the
+       long unit's drain charge lifts it. An hv PMOS clamp on each source, its gate and well
+       on the unit gate, holds the lv nodes under 1.07 V and stays off in operation.
+     - Rows lv_nodes_vddl_off and lv_nodes_vddl_on of the channel's configuration, on the
+       late-VDDL start-up bench at every corner.
    * - 12
      - The crossing of case 5 was named with wcs capacitors, but the low MIM is cap bcs. There
        the CTIA output cascode leaves saturation 106 to 127 mV before the top of the range.

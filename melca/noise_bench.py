@@ -110,6 +110,8 @@ def gates_on(cells: dict, cell: str, node: str) -> list:
 def deck(header, netlist, rig, phases, analysis, probes):
     return f"""MELCA noise, {phases}
 .include {header}
+* .noise runs only on Sparse, and the header asks for KLU
+.option sparse
 .include {netlist}
 {ngspice.channel_parents()}.include spice/melca_channel.spice
 .param {phases}

@@ -54,6 +54,30 @@ state, because ngspice has no periodic noise analysis. The stretch noise row (60
 missed. The model, the logic bench and flow, the layout with its extraction and the datasheet
 are not built yet, and `signoff/pending` lists them with every row they hold open.
 
+## Layout
+
+`layout/core.py` draws the four cells of the core with the PDK's PCells, and each cell's
+devices and wires are placed by its own module beside it. Both input pairs are common
+centroid (the CTIA pair as A B over B A, the buffer pair as A B B A) with dummies at the row
+ends, and the CTIA pair sits in its own n-well on TAIL. Every layer keeps half its spacing rule
+from the left and right cell edges, so columns abut at the 40 um pitch. `signoff/core.toml`
+judges DRC, LVS and one row on each cell alone, and `signoff/melca.toml` simulates the
+extracted cells in every bench of the channel.
+
+| cell | drawn area (um2) | MIM (um2) | extracted wiring (fF) |
+|---|---|---|---|
+| ctia_ota | 3201 | none | 488 |
+| ctia_network | 3643 | 132 (Cint) | 337 |
+| sample_hold | 1495 | 1334 (Ch) | 24 |
+| col_buffer | 3228 | 734 (Cc) | 324 |
+
+One column holds 2200 um2 of MIM. The PDK recommends at most 174,800 um2 of MIM a chip
+(MIM.gR), which allows 79 columns, so a wider array needs Ch or Cc in another capacitor. The
+12 pF reset load is hv NMOS gate and takes no MIM. The areas and capacitances come from
+`signoff run signoff/core.toml`, and `make plot` draws the picture below from the built GDS.
+
+![The four drawn cells](doc/core_layout.png)
+
 ## Getting started
 
 ```
