@@ -1,7 +1,7 @@
 .include benches/detector.inc
 
 * CLOCK AND CONTROL, THROUGH THEIR SOURCE IMPEDANCE
-VCLKS clk_src 0 PULSE(0 {vddl} 50n 2n 2n 48n 100n)
+VCLKS clk_src 0 PULSE(0 {vddl} {t_clock} 2n 2n 48n 100n)
 RCLK clk_src clk 100
 VRSTS rstn_src 0 PWL(0 0 {t_release} 0 {t_release+2n} {vddl})
 RRSTN rstn_src rstn 1k

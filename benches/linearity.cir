@@ -4,6 +4,7 @@ MELCA channel linearity over 1 to 50 nA
 .include benches/logic_drive.inc
 .include benches/channel_rig.inc
 
+.param t_clock=50n
 .param t_release=200n
 .param frame=5.6u first=0.45u
 

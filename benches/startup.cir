@@ -4,6 +4,7 @@ MELCA channel start-up from a 10 us supply ramp
 .include benches/logic_drive.inc
 .include benches/channel_rig.inc
 
+.param t_clock=50n
 .param t_release=10.2u
 .param ramp=10u
 

@@ -10,6 +10,10 @@ MELCA channel start-up with VDDA first and VDDL late
 .param t_vddl=50u
 .param t_up={t_vddl+ramp}
 .param t_release={t_up+0.2u}
+
+* The bench clock starts once VDDL is up, as the logic that takes it has no supply before.
+* A clock through the 50 us of VDDA alone moved no lv node and made the run four times longer.
+.param t_clock={t_up}
 .param t_stop={t_up+8u}
 
 * SUPPLIES FROM ZERO

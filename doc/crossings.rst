@@ -13,6 +13,9 @@ each run was
 
 with the core extracted from its layout (ctia_ota, ctia_network, sample_hold and col_buffer)
 and the DAC, bias, constant-gm cell and phase drivers as schematics, as in the sign-off run.
+These runs used ngspice's Sparse solver, before the channel's configuration moved its
+transients to KLU, which moved the sign-off figures by no more than the simulator's own
+noise (linearity by under 0.007 % of full scale, the other rows less).
 
 .. list-table::
    :header-rows: 1
@@ -127,11 +130,11 @@ at 85 C) ran at those temperatures at each crossing, and the table gives the wor
      - 660
      - 685
    * - linearity (0.3 % of FS)
-     - LINEARITY_SS0
-     - LINEARITY_FF85
-     - LINEARITY_BB
-     - LINEARITY_BW
-     - LINEARITY_FF0
+     - 0.013
+     - 0.014
+     - 0.018
+     - 0.023
+     - 0.007
 
 Every row of these benches held at every crossing, so no crossing case was added as a row.
 The offset bench (ten mismatch samples, about 50 CPU minutes a corner on the extracted core)
@@ -140,7 +143,7 @@ at the three with a MIM off typical (1.121 to 1.362 V against 1.20 to 1.30 V). T
 belongs to the typical corner only, and the row fullscale holds there.
 
 The noise at ff, 3.6 V (685 e-) is the highest of all runs, because the buffer term rises to
-218 e- there. It keeps 35 e- under the 720 e- the plan holds at the corners.
+218 e- there. It keeps 35 e- under the 720 e- held at the sign-off corners.
 
 Supply order
 ------------

@@ -197,3 +197,11 @@ Planted fault lost to the layout
   the patched cell running for over 25 minutes, and that run was stopped. The circuit fault
   is now a swapped complement on the DAC's MSB, which stays a schematic, and the layout fault
   is a slip in the names of the CTIA pair's crossover.
+
+Sign-off run over its time
+  With the extracted cells the sign-off run took 36 minutes on 8 cores (215 CPU minutes),
+  against the 30 minutes CI aims at. The offset bench takes half of it, and the late-VDDL
+  start-up ran last and alone for 8 minutes, because its clock ran through the 50 us of VDDA
+  alone. Fix: the transients run on KLU (the noise decks stay on Sparse, which .noise needs),
+  about a quarter faster with the same figures, and that bench's clock starts with VDDL, which
+  makes it four times shorter with the same lv figures.

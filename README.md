@@ -21,38 +21,52 @@ are ratioed from IBIAS, so the trim step 2 · I_unit · R / k holds over tempera
 
 ## Results
 
-Every figure below comes from the schematic (transistor-level SPICE with junction areas and
-estimated wire loads, no layout yet) in `signoff run signoff/melca.toml`, the run that CI makes.
-Its corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 0 C, wcs passives) and fast (ff, 3.6 V,
-85 C, bcs passives), and the offset bench takes 10 fixed-seed mismatch samples at each.
+Every figure below comes from `signoff run signoff/melca.toml`, the run that CI makes, on the
+extracted core: ctia_ota, ctia_network, sample_hold and col_buffer are simulated from the
+netlists extracted from their layouts, and the trim DAC, bias, constant-gm cell and phase
+drivers from their schematics with junction areas and estimated wire loads. Its corners are tt
+(3.3 V, 27 C), slow (ss, 3.0 V, 0 C, wcs passives) and fast (ff, 3.6 V, 85 C, bcs passives),
+and the offset bench takes 10 fixed-seed mismatch samples at each.
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| full scale, 50 nA for 5 us (V) | 1.20 to 1.30 at tt, 1.10 to 1.45 | 1.242 | 1.130 | 1.377 | channel |
-| trimmed offset at 27 C, 10 samples (mV) | ±0.5 | −0.29 to 0.22 | −0.34 to 0.27 | −0.24 to 0.25 | offset |
-| trimmed offset at 0 C, 10 samples (mV) | ±1.5 (±1.0 stretch) | −0.35 to 0.24 | −0.28 to 0.29 | −0.38 to 0.13 | offset |
-| trimmed offset at 85 C, 10 samples (mV) | ±1.5 (±1.0 stretch) | −0.25 to 0.35 | −0.48 to 0.41 | −0.02 to 0.56 | offset |
-| untrimmed offset sigma, 10 samples (mV) | printed | 2.10 | 2.02 | 2.21 | offset |
+| full scale, 50 nA for 5 us (V) | 1.20 to 1.30 at tt, 1.10 to 1.45 | 1.230 | 1.121 | 1.363 | channel |
+| trimmed offset at 27 C, 10 samples (mV) | ±0.5 | −0.32 to 0.26 | −0.35 to 0.30 | −0.25 to 0.22 | offset |
+| trimmed offset at 0 C, 10 samples (mV) | ±1.5 (±1.0 stretch) | −0.34 to 0.23 | −0.33 to 0.35 | −0.31 to 0.11 | offset |
+| trimmed offset at 85 C, 10 samples (mV) | ±1.5 (±1.0 stretch) | −0.29 to 0.27 | −0.41 to 0.14 | −0.24 to 0.41 | offset |
+| untrimmed offset sigma, 10 samples (mV) | printed | 2.09 | 2.03 | 2.18 | offset |
 | trim span up / down (mV) | at least 16 | 20.3 / 21.0 | 22.7 / 23.5 | 18.2 / 18.8 | trim |
-| smallest code step (mV) | at least 0 | 0.654 | 0.732 | 0.586 | trim |
+| smallest code step (mV) | at least 0 | 0.654 | 0.733 | 0.586 | trim |
 | mean code step, lsb_mv (mV) | 0.53 to 0.80 planned | 0.655 | 0.735 | 0.587 | trim |
-| linearity, 1 to 50 nA (% of 1.25 V) | at most 0.3 | 0.020 | 0.012 | 0.025 | linearity |
-| settling 80 ns after a 1.2 V step (mV) | at most 1 | 0.113 | 0.089 | 0.088 | settling |
-| input-referred noise at 85 C (e- rms) | at most 800 (600 stretch) | 790 | 787 | 793 | noise |
+| linearity, 1 to 50 nA (% of 1.25 V) | at most 0.3 | 0.011 | 0.017 | 0.012 | linearity |
+| settling 80 ns after a 1.2 V step (mV) | at most 1 | 0.065 | 0.016 | 0.050 | settling |
+| input-referred noise at 85 C (e- rms) | at most 800 (600 stretch) | 669 | 674 | 663 | noise |
 | power, 10 MHz readout (mW) | at most 1.6 | 1.11 | not run | not run | power |
-| CTIA phase margin (deg) | at least 60 | 76.0 | 76.2 | 75.4 | ctia_loop |
-| buffer phase margin (deg) | at least 60 | 75.9 | 81.3 | 70.2 | buffer_loop |
-| start-up after a 10 us ramp (us) | at most 20 | 5.18 | 5.16 | 5.20 | startup |
-| frame-to-frame memory, dark after 50 nA (mV) | under 0.3 planned | 0.074 | 0.074 | 0.078 | channel |
+| CTIA phase margin (deg) | at least 60 | 89.8 | 90.6 | 89.5 | ctia_loop |
+| buffer phase margin (deg) | at least 60 | 81.1 | 86.1 | 75.7 | buffer_loop |
+| start-up after a 10 us ramp (us) | at most 20 | 5.27 | 5.27 | 5.31 | startup |
+| lv nodes of the DAC with VDDL off (V) | at most 1.32 (own row) | 0.91 | 1.06 | 0.69 | startup_vddl_late |
+| lv nodes under VDDL + 0.1 V once up (V) | at least 0 (own row) | 0.10 | 0.10 | 0.10 | startup_vddl_late |
+| frame-to-frame memory, dark after 50 nA (mV) | under 0.3 planned | 0.074 | 0.069 | 0.082 | channel |
+| DET excursion against VREF (mV) | printed | −138 / 162 | −134 / 159 | −141 / 166 | channel |
 
 The loop and settling figures are the worst over 0, 27 and 85 C, and the noise figure is at
-85 C. Power is a row of the typical corner only. The CTIA's noise factor F in the reset state is
-1.39 at tt, 1.37 at slow and 1.42 at fast (planned at most 1.8). It comes from
-`signoff sim signoff/melca.toml ctia_noise` on the schematic, a bench that `signoff run`
-leaves out because no row uses it. The noise is an estimate from .noise of each switched
-state, because ngspice has no periodic noise analysis. The stretch noise row (600 e-) is
-missed. The model, the logic bench and flow, the layout with its extraction and the datasheet
-are not built yet, and `signoff/pending` lists them with every row they hold open.
+85 C. Power is a row of the typical corner only. The noise is an estimate from .noise of each
+switched state, because ngspice has no periodic noise analysis. Its terms at slow, 85 C are
+602 e- for the charge frozen on DET at reset release, 237 e- for the OTA at the sample, 169 e-
+for the buffer, 65 e- for the sampling kT/C and 44 e- for the detector shunt, with 1.196 pF on
+DET of which 41 fF is extracted wiring. The stretch noise row (600 e-) is missed, and without
+a reset-level sample it is not expected (the reset term alone stays above about 520 e-).
+
+The drawn cells also pass their own configuration, `signoff run signoff/core.toml`: zero DRC
+errors, an LVS match, and one row on each cell alone at every corner (OTA gain 76.5 to
+79.5 dB against 70, Cint 181 to 221 fF against 180 to 225, S&H pedestal change 0.19 to
+0.39 mV against 1, buffer phase margin 79.0 to 88.3 deg against 60). The crossings of the
+specification's ranges are recorded in doc/crossings.rst. The CTIA's noise factor F in the
+reset state is 1.46 at tt, from `signoff sim signoff/melca.toml ctia_noise --schematic`, a
+bench that `signoff run` leaves out because no row uses it. The model, the logic bench and
+flow and the datasheet are not built yet, and `signoff/pending` lists them with every row
+they hold open.
 
 ## Layout
 
