@@ -2,7 +2,7 @@ BUILD := build/cosim
 RTL := rtl/frame_timer.sv rtl/trim_reg.sv rtl/melca_logic.sv
 PYTHON ?= python3
 
-.PHONY: all setup cosim layout plot channel test signoff clean
+.PHONY: all setup cosim layout plot abutment channel test signoff clean
 
 all: cosim
 
@@ -35,6 +35,14 @@ build/gds/%.gds: layout/%.py layout/core.py
 # The committed picture of the drawn cells, doc/core_layout.png, is made by this target.
 plot: layout
 	$(PYTHON_EXE) -m layout.plot doc/core_layout.png
+
+# Two copies of each cell at the column pitch, through the PDK's own DRC deck on one thread.
+# A DRC of one cell has no neighbour, so this is where the pitch is shown. Not run in CI.
+KIT_DRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
+abutment: layout
+	$(PYTHON_EXE) -m layout.pairs build/gds/column_pairs.gds
+	$(PYTHON_EXE) $(KIT_DRC) --path=build/gds/column_pairs.gds --topcell=column_pairs \
+		--run_dir=build/abutment --mp=1 --no_density
 
 # MAIN JOB AND TESTS
 channel: setup cosim layout

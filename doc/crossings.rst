@@ -15,7 +15,8 @@ with the core extracted from its layout (ctia_ota, ctia_network, sample_hold and
 and the DAC, bias, constant-gm cell and phase drivers as schematics, as in the sign-off run.
 These runs used ngspice's Sparse solver, before the channel's configuration moved its
 transients to KLU, which moved the sign-off figures by no more than the simulator's own
-noise (linearity by under 0.007 % of full scale, the other rows less).
+noise (linearity by under 0.007 % of full scale, memory by 0.003 mV, start-up by 0.01 us,
+the offsets by 1 uV at most, and settling and noise not at all in their printed digits).
 
 .. list-table::
    :header-rows: 1

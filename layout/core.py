@@ -158,6 +158,21 @@ def write(layout: db.Layout, cell: db.Cell, folder: Path = OUTPUT) -> Path:
 CELLS = ["ctia_ota", "ctia_network", "sample_hold", "col_buffer"]
 
 
+def built_cells(layout: db.Layout) -> list:
+    """Copies of the four built cells in layout, in CELLS order; a missing GDS stops the script."""
+    cells = []
+    for name in CELLS:
+        path = OUTPUT / f"{name}.gds"
+        if not path.is_file():
+            raise SystemExit(f"layout: no {path.relative_to(ROOT)}; run make layout first")
+        source = db.Layout()
+        source.read(str(path))
+        cell = layout.create_cell(name)
+        cell.copy_tree(source.top_cell())
+        cells.append(cell)
+    return cells
+
+
 def main(names) -> int:
     import importlib
     for name in names or CELLS:

@@ -1,10 +1,9 @@
 import sys
-from pathlib import Path
 
 import klayout.db as db
 import klayout.lay as lay
 
-from layout.core import CELLS, OUTPUT, ROOT, KIT_PYTHON
+from layout.core import KIT_PYTHON, ROOT, built_cells
 
 PROPERTIES = KIT_PYTHON.parent / "tech/sg13g2.lyp"
 GAP = 8.0      # um between the cells in the picture
@@ -13,16 +12,9 @@ GAP = 8.0      # um between the cells in the picture
 def main(target: str) -> int:
     layout = db.Layout()
     top = layout.create_cell("melca_core_cells")
+    cells = built_cells(layout)
     x = 0.0
-    for name in CELLS:
-        path = OUTPUT / f"{name}.gds"
-        if not path.is_file():
-            print(f"plot: no {path.relative_to(ROOT)}; run make layout first", file=sys.stderr)
-            return 1
-        source = db.Layout()
-        source.read(str(path))
-        cell = layout.create_cell(name)
-        cell.copy_tree(source.top_cell())
+    for cell in cells:
         top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, 0)))
         x += cell.dbbox().width() + GAP
 

@@ -76,7 +76,11 @@ centroid (the CTIA pair as A B over B A, the buffer pair as A B B A) with dummie
 ends, and the CTIA pair sits in its own n-well on TAIL. Every layer keeps half its spacing rule
 from the left and right cell edges, so columns abut at the 40 um pitch. `signoff/core.toml`
 judges DRC, LVS and one row on each cell alone, and `signoff/melca.toml` simulates the
-extracted cells in every bench of the channel.
+extracted cells in every bench of the channel. A DRC of one cell has no neighbour, so
+`make abutment` places two copies of each cell at the 40 um pitch and runs the PDK's own
+KLayout deck on them (one thread, density off). It reported no violation at this landing,
+and 8 rules broken (NW.b and M1.b among them) with the copies moved to 38.5 um. It is not
+part of CI.
 
 | cell | drawn area (um2) | MIM (um2) | extracted wiring (fF) |
 |---|---|---|---|
