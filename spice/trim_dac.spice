@@ -126,12 +126,9 @@ xu5_30 ns5 ngate VSS VSS sg13_hv_nmos w=1.4u l=84u as=0.476p ad=0.476p ps=3.48u 
 xu5_31 ns5 ngate VSS VSS sg13_hv_nmos w=1.4u l=84u as=0.476p ad=0.476p ps=3.48u pd=3.48u
 
 * CLAMPS
-* While the unit gate ngate rises, ns has no way down but the unit itself: the lv switches are
-* off without VDDL, and the cascode above an lv switch only sinks. The quasi-static model gives
-* the drain about 40 % of a long unit's channel charge, so on a VDDA ramp each ns rose to
-* 2.9 V. Each clamp is an hv PMOS with its gate and well on ngate. It and its source junction
-* conduct once ns is about 0.45 V above ngate; in operation ns sits 0.2 V below ngate, so both
-* stay off and the bit currents keep their value.
+* Each ns floats while ngate rises without VDDL, and the long unit's drain charge lifted it
+* to 3 V on a VDDA ramp. The clamp conducts once ns is about 0.45 V above ngate, and in
+* operation ns sits 0.2 V below ngate, so it stays off and the bit currents keep their value.
 xcl0 VSS ngate ns0 ngate sg13_hv_pmos w=2u l=0.5u m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; holds ns0 under 1.1 V at ss, 0 C on a 10 us VDDA ramp
 xcl1 VSS ngate ns1 ngate sg13_hv_pmos w=2u l=0.5u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; one per unit, as the charge to clear grows with the units
 xcl2 VSS ngate ns2 ngate sg13_hv_pmos w=2u l=0.5u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
