@@ -38,7 +38,7 @@ and the offset bench takes 10 fixed-seed mismatch samples at each.
 | trim span up / down (mV) | at least 16 | 20.3 / 21.0 | 22.7 / 23.5 | 18.2 / 18.8 | trim |
 | smallest code step (mV) | at least 0 | 0.654 | 0.733 | 0.586 | trim |
 | mean code step, lsb_mv (mV) | 0.53 to 0.80 planned | 0.655 | 0.735 | 0.587 | trim |
-| linearity, 1 to 50 nA (% of 1.25 V) | at most 0.3 | 0.011 | 0.017 | 0.012 | linearity |
+| linearity, 1 to 50 nA (% of 1.25 V) | at most 0.3 | 0.012 | 0.017 | 0.013 | linearity |
 | settling 80 ns after a 1.2 V step (mV) | at most 1 | 0.065 | 0.016 | 0.050 | settling |
 | input-referred noise at 85 C (e- rms) | at most 800 (600 stretch) | 669 | 674 | 663 | noise |
 | power, 10 MHz readout (mW) | at most 1.6 | 1.11 | not run | not run | power |
@@ -47,11 +47,14 @@ and the offset bench takes 10 fixed-seed mismatch samples at each.
 | start-up after a 10 us ramp (us) | at most 20 | 5.27 | 5.27 | 5.31 | startup |
 | lv nodes of the DAC with VDDL off (V) | at most 1.32 (own row) | 0.91 | 1.06 | 0.69 | startup_vddl_late |
 | lv nodes under VDDL + 0.1 V once up (V) | at least 0 (own row) | 0.10 | 0.10 | 0.10 | startup_vddl_late |
-| frame-to-frame memory, dark after 50 nA (mV) | under 0.3 planned | 0.074 | 0.069 | 0.082 | channel |
+| frame-to-frame memory, dark after 50 nA (mV) | under 0.3 planned | 0.075 | 0.069 | 0.086 | channel |
 | DET excursion against VREF (mV) | printed | −138 / 162 | −134 / 159 | −141 / 166 | channel |
 
 The loop and settling figures are the worst over 0, 27 and 85 C, and the noise figure is at
-85 C. Power is a row of the typical corner only. The noise is an estimate from .noise of each
+85 C. The channel benches with the co-simulated logic move by a few uV from run to run
+(linearity by about 0.002 % of full scale), because the logic's edges land up to 1.5 ns off
+the clock grid. The whole CI run took 23 minutes on 8 cores (161 CPU minutes), and its
+longest single run is the linearity bench at about 400 s a corner. Power is a row of the typical corner only. The noise is an estimate from .noise of each
 switched state, because ngspice has no periodic noise analysis. Its terms at slow, 85 C are
 602 e- for the charge frozen on DET at reset release, 237 e- for the OTA at the sample, 169 e-
 for the buffer, 65 e- for the sampling kT/C and 44 e- for the detector shunt, with 1.196 pF on
