@@ -51,9 +51,9 @@ and the offset bench takes 10 fixed-seed mismatch samples at each.
 | DET excursion against VREF (mV) | printed | −138 / 162 | −134 / 159 | −141 / 166 | channel |
 
 The loop and settling figures are the worst over 0, 27 and 85 C, and the noise figure is at
-85 C. The channel benches with the co-simulated logic move by a few uV from run to run
-(linearity by about 0.002 % of full scale), because the logic's edges land up to 1.5 ns off
-the clock grid. The whole CI run took 23 minutes on 8 cores (161 CPU minutes), and its
+85 C. The benches that co-simulate the logic move by a few uV between two runs of the same
+inputs and seed (linearity by about 0.002 % of full scale), and we have seen this in no other
+bench. The whole CI run took 23 minutes on 8 cores (161 CPU minutes), and its
 longest single run is the linearity bench at about 400 s a corner. Power is a row of the typical corner only. The noise is an estimate from .noise of each
 switched state, because ngspice has no periodic noise analysis. Its terms at slow, 85 C are
 602 e- for the charge frozen on DET at reset release, 237 e- for the OTA at the sample, 169 e-
