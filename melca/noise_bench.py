@@ -151,7 +151,7 @@ def main() -> int:
     temp_c = float(environment("SIGNOFF_TEMP"))
     cells = subcircuits(Path(netlist_path).read_text())
     cells.update(subcircuits(ngspice.channel_parents()))
-    cells.update(subcircuits(Path("spice/melca_channel.spice").read_text()))
+    cells.update(subcircuits((ngspice.ROOT / "spice/melca_channel.spice").read_text()))
 
     try:
         cint = capacitor(cells, "ctia", "DET", "OUT")
