@@ -2,7 +2,7 @@ BUILD := build/cosim
 RTL := rtl/frame_timer.sv rtl/trim_reg.sv rtl/melca_logic.sv
 PYTHON ?= python3
 
-.PHONY: all setup cosim layout plot abutment channel test signoff clean
+.PHONY: all setup cosim layout plot abutment channel test flow model-sweep datasheet-plots signoff clean
 
 all: cosim
 
@@ -43,6 +43,24 @@ abutment: layout
 	$(PYTHON_EXE) -m layout.pairs build/gds/column_pairs.gds
 	$(PYTHON_EXE) $(KIT_DRC) --path=build/gds/column_pairs.gds --topcell=column_pairs \
 		--run_dir=build/abutment --mp=1 --no_density
+
+# LOGIC THROUGH THE STOCK FLOW
+flow:
+	$(PYTHON) flow/run.py
+
+# MODEL SWEEP
+# Fits the model at 0, 27 and 85 C at each corner and writes its records to build/model/.
+# About ten minutes a corner on the extracted core. Not run in CI.
+SWEEP_CORNERS := tt slow fast
+
+model-sweep: setup cosim layout
+	for corner in $(SWEEP_CORNERS); do \
+		signoff sim benches/model_sweep.toml model_sweep --corner $$corner || exit 1; \
+	done
+
+# The committed datasheet plots, doc/*.png, are drawn from the sweep's records by this target.
+datasheet-plots: setup
+	$(PYTHON) -m melca.datasheet_plots
 
 # MAIN JOB AND TESTS
 channel: setup cosim layout

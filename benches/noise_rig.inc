@@ -27,3 +27,9 @@ CBUS out 0 2p                 ; column bus
 * With 1 TOhm the DC gain was 1000, so a few mV of offset moved the output by volts, and
 * the extracted core found no operating point.
 RDC det xdut.ctia_out 1G noisy=0
+
+* HOLD WITH THE SAMPLE SWITCH OPEN
+* Only the switches' leakage sets HOLD at DC, and it put HOLD at 0.04 V at 0 C and 3.17 V at
+* 85 C, with the buffer far from where it reads a frame. A noiseless 1 GOhm to the CTIA output
+* holds it at the dark level. Its pole with Ch lies at 80 Hz, far under the sample band.
+RHOLD xdut.hold xdut.ctia_out 1G noisy=0

@@ -89,6 +89,12 @@ def subcircuit(path: Path, name: str) -> str:
     raise SimulationError(f"no subcircuit {name} in {path}")
 
 
+def bench_text(path: str) -> str:
+    """A bench include with the names that signoff fills in its own decks, $ROOT and $PDK_ROOT."""
+    text = (ROOT / path).read_text()
+    return text.replace("$PDK_ROOT", str(kit_root().parent)).replace("$ROOT", str(ROOT))
+
+
 def channel_parents() -> str:
     """Levels above the listed cells, which the command benches write into their decks.
 

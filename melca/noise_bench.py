@@ -107,12 +107,13 @@ def gates_on(cells: dict, cell: str, node: str) -> list:
     return found
 
 
-def deck(header, netlist, rig, phases, analysis, probes):
+def deck(header, netlist, rig, phases, analysis, probes, temp_c=None):
+    temp = "" if temp_c is None else f".temp {temp_c}\n"
     return f"""MELCA noise, {phases}
 .include {header}
 * .noise runs only on Sparse, and the header asks for KLU
 .option sparse
-.include {netlist}
+{temp}.include {netlist}
 {ngspice.channel_parents()}.include spice/melca_channel.spice
 .param {phases}
 .include {rig}
@@ -135,74 +136,73 @@ def spectrum(folder: Path, name: str) -> tuple:
     return data[:, 0], data[:, 1]
 
 
-def noise_run(folder, header, netlist, name, phases, output, analysis=""):
+def noise_run(folder, header, netlist, name, phases, output, analysis="", temp_c=None):
     probe = f"""noise v({output}) VREFS {SWEEP}
 setplot noise1
 wrdata {name}.txt onoise_spectrum"""
-    text = deck(header, netlist, "benches/noise_rig.inc", phases, analysis, probe)
+    text = deck(header, netlist, "benches/noise_rig.inc", phases, analysis, probe, temp_c)
     figures = ngspice.run(text, folder, name)
     return figures, spectrum(folder, f"{name}.txt")
 
 
-def main() -> int:
-    header = environment("SIGNOFF_HEADER")
-    netlist_path = environment("SIGNOFF_NETLIST")
-    folder = Path(environment("SIGNOFF_DIR"))
-    temp_c = float(environment("SIGNOFF_TEMP"))
+def noise_terms(folder: Path, header: str, netlist_path: str, temp_c: float,
+                set_temp: bool = False) -> tuple:
+    """Every noise term of one integration in electrons, and the capacitances used.
+
+    With set_temp the decks run at temp_c, else at the temperature of the header.
+    """
+    deck_temp = temp_c if set_temp else None
+    suffix = f"_{temp_c:g}c" if set_temp else ""
     cells = subcircuits(Path(netlist_path).read_text())
     cells.update(subcircuits(ngspice.channel_parents()))
     cells.update(subcircuits((ngspice.ROOT / "spice/melca_channel.spice").read_text()))
 
-    try:
-        cint = capacitor(cells, "ctia", "DET", "OUT")
-        hold = capacitor(cells, "sample_hold", "HOLD", "VSS")
-        pair = gates_on(cells, "melca_channel", "DET")
-        junctions = junctions_on(cells, "melca_channel", "DET")
-        wire_f = plain_capacitance(cells, "melca_channel", "DET")
+    cint = capacitor(cells, "ctia", "DET", "OUT")
+    hold = capacitor(cells, "sample_hold", "HOLD", "VSS")
+    pair = gates_on(cells, "melca_channel", "DET")
+    junctions = junctions_on(cells, "melca_channel", "DET")
+    wire_f = plain_capacitance(cells, "melca_channel", "DET")
 
-        # CAPACITANCES AT THIS CORNER
-        probes = [f"let cint_f = @c.xdut.xctia.{cint}.c1[capacitance]",
-                  f"let hold_f = @c.xdut.xsh.{hold}.c1[capacitance]",
-                  "let gate_f = 0", "let junction_f = 0"]
-        probes += [f"let gate_f = gate_f + @n.xdut.{device}.n{model}[cgg]"
-                   for device, model in pair]
-        probes += [f"let junction_f = junction_f + @n.xdut.{device}.n{model}[{side}]"
-                   for device, model, side in junctions]
-        probes += [f'echo "{name} = $&{name}"'
-                   for name in ("cint_f", "hold_f", "gate_f", "junction_f")]
-        text = deck(header, netlist_path, "benches/noise_rig.inc", "rst_on=1 smp_on=0", "",
-                    "\n".join(probes))
-        figures = ngspice.run(text, folder, "capacitance",
-                              expect=("cint_f", "hold_f", "gate_f", "junction_f"))
-        cint_f, hold_f = figures["cint_f"], figures["hold_f"]
-        det_f = DETECTOR_F + figures["gate_f"] + figures["junction_f"] + wire_f
+    # CAPACITANCES AT THIS CORNER
+    probes = [f"let cint_f = @c.xdut.xctia.{cint}.c1[capacitance]",
+              f"let hold_f = @c.xdut.xsh.{hold}.c1[capacitance]",
+              "let gate_f = 0", "let junction_f = 0"]
+    probes += [f"let gate_f = gate_f + @n.xdut.{device}.n{model}[cgg]"
+               for device, model in pair]
+    probes += [f"let junction_f = junction_f + @n.xdut.{device}.n{model}[{side}]"
+               for device, model, side in junctions]
+    probes += [f'echo "{name} = $&{name}"'
+               for name in ("cint_f", "hold_f", "gate_f", "junction_f")]
+    text = deck(header, netlist_path, "benches/noise_rig.inc", "rst_on=1 smp_on=0", "",
+                "\n".join(probes), deck_temp)
+    figures = ngspice.run(text, folder, "capacitance" + suffix,
+                          expect=("cint_f", "hold_f", "gate_f", "junction_f"))
+    cint_f, hold_f = figures["cint_f"], figures["hold_f"]
+    det_f = DETECTOR_F + figures["gate_f"] + figures["junction_f"] + wire_f
 
-        # ngspice has no periodic noise analysis, so each switched state is analysed on its own.
+    # ngspice has no periodic noise analysis, so each switched state is analysed on its own.
 
-        # CHARGE FROZEN ON DET AT RESET RELEASE
-        # One .noise of the charge that the integrator later reads, so the OTA and the reset
-        # switch keep their correlation through the reset load. The probe sources are bench
-        # arithmetic, not part of the channel.
-        charge = f"""EQDET qdet 0 det 0 {(det_f + cint_f) / cint_f}
+    # CHARGE FROZEN ON DET AT RESET RELEASE
+    # One .noise of the charge that the integrator later reads, so the OTA and the reset
+    # switch keep their correlation through the reset load. The probe sources are bench
+    # arithmetic, not part of the channel.
+    charge = f"""EQDET qdet 0 det 0 {(det_f + cint_f) / cint_f}
 EQOUT qcharge qdet xdut.ctia_out 0 -1"""
-        _, (freq, density) = noise_run(folder, header, netlist_path, "reset",
-                                       "rst_on=1 smp_on=0", "qcharge", analysis=charge)
-        reset = cint_f * rms_from_density(freq, density) / ELECTRON
+    _, (freq, density) = noise_run(folder, header, netlist_path, "reset" + suffix,
+                                   "rst_on=1 smp_on=0", "qcharge", charge, deck_temp)
+    reset = cint_f * rms_from_density(freq, density) / ELECTRON
 
-        # OTA NOISE AT THE SAMPLE
-        # The noise below 1/(2 pi t_int) is removed by the reset of the next frame.
-        _, (freq, density) = noise_run(folder, header, netlist_path, "sample",
-                                       "rst_on=0 smp_on=1", "xdut.hold")
-        low_hz = 1 / (2 * np.pi * INTEGRATION_S)
-        sample_ota = cint_f * rms_from_density(freq, density, low_hz=low_hz) / ELECTRON
+    # OTA NOISE AT THE SAMPLE
+    # The noise below 1/(2 pi t_int) is removed by the reset of the next frame.
+    _, (freq, density) = noise_run(folder, header, netlist_path, "sample" + suffix,
+                                   "rst_on=0 smp_on=1", "xdut.hold", "", deck_temp)
+    low_hz = 1 / (2 * np.pi * INTEGRATION_S)
+    sample_ota = cint_f * rms_from_density(freq, density, low_hz=low_hz) / ELECTRON
 
-        # BUFFER, WITH THE S&H OPEN
-        _, (freq, density) = noise_run(folder, header, netlist_path, "buffer",
-                                       "rst_on=1 smp_on=0", "out")
-        buffer = cint_f * rms_from_density(freq, density, low_hz=low_hz) / ELECTRON
-    except (ngspice.SimulationError, KeyError, ValueError) as error:
-        print(f"noise bench failed: {error}", file=sys.stderr)
-        return 1
+    # BUFFER, WITH THE S&H OPEN
+    _, (freq, density) = noise_run(folder, header, netlist_path, "buffer" + suffix,
+                                   "rst_on=1 smp_on=0", "out", "", deck_temp)
+    buffer = cint_f * rms_from_density(freq, density, low_hz=low_hz) / ELECTRON
 
     terms = {
         "reset_e": reset,
@@ -211,12 +211,28 @@ EQOUT qcharge qdet xdut.ctia_out 0 -1"""
         "sampling_ktc_e": ktc_electrons(hold_f, temp_c, referred_by_f=cint_f),
         "shunt_e": shunt_electrons(SHUNT_OHM, INTEGRATION_S, temp_c),
     }
+    capacitances = {"cint_f": cint_f, "hold_f": hold_f, "det_f": det_f, "det_wire_f": wire_f}
+    return terms, capacitances
+
+
+def main() -> int:
+    header = environment("SIGNOFF_HEADER")
+    netlist_path = environment("SIGNOFF_NETLIST")
+    folder = Path(environment("SIGNOFF_DIR"))
+    temp_c = float(environment("SIGNOFF_TEMP"))
+
+    try:
+        terms, capacitances = noise_terms(folder, header, netlist_path, temp_c)
+    except (ngspice.SimulationError, KeyError, ValueError) as error:
+        print(f"noise bench failed: {error}", file=sys.stderr)
+        return 1
+
     for name, value in terms.items():
         print(f"{name} = {value:.1f}")
-    print(f"cint_ff = {cint_f * 1e15:.2f}")
-    print(f"hold_pf = {hold_f * 1e12:.3f}")
-    print(f"det_pf = {det_f * 1e12:.3f}")
-    print(f"det_wire_ff = {wire_f * 1e15:.2f}")
+    print(f"cint_ff = {capacitances['cint_f'] * 1e15:.2f}")
+    print(f"hold_pf = {capacitances['hold_f'] * 1e12:.3f}")
+    print(f"det_pf = {capacitances['det_f'] * 1e12:.3f}")
+    print(f"det_wire_ff = {capacitances['det_wire_f'] * 1e15:.2f}")
     print(f"input_electrons = {rss(terms.values()):.1f}")
     return 0
 
