@@ -205,3 +205,48 @@ Sign-off run over its time
   alone. Fix: the transients run on KLU (the noise decks stay on Sparse, which .noise needs),
   about a quarter faster with the same figures, and that bench's clock starts with VDDL, which
   makes it four times shorter with the same lv figures.
+
+Model, logic and the noise rig
+------------------------------
+
+The notes below come from `signoff sim` runs while the model, the logic bench and the flow
+script were built, on the extracted core.
+
+HOLD left to leakage in the noise rig
+  With the sample switch open nothing but the switches' leakage set HOLD at DC, and the noise
+  rig's operating point put HOLD at 0.04 V at tt, 0 C and at 3.17 V at tt, 85 C. The buffer
+  followed to 3.16 V, so the buffer term of the noise row was taken far from any level a frame
+  is read at, and at 0 C the buffer was off and read 1313 e-. The row still passed (669 e- at
+  tt). It was seen when the model sweep ran the noise bench at 0 and 27 C. Fix: a noiseless
+  1 GOhm from HOLD to the CTIA output in the rig, which holds HOLD at the dark level (pole at
+  80 Hz). The buffer term rose from 172 to 255 e- at tt, 85 C, and the total to 695, 708 and
+  682 e- at tt, slow and fast. The noise figures of doc/crossings.rst were taken before this
+  fix.
+
+Code sweep of the follower
+  The model's DC run of the buffer and DAC at all 64 codes took 50 to 70 s, where the sweep of
+  the hold level took 2 s. Every code step moves all six bits at once, the solver falls back
+  to gmin stepping, and smoothing the bits over a fraction of the step made it slower (119 s).
+  It stays as it is, because the model needs each code's step and the bench is short of the
+  channel run anyway.
+
+Clock buffers without parasitics in the flow
+  The clock tree builder names its buffers after the clock net, in[0], and OpenSTA found no
+  instance of that name with brackets in the final SPEF, so the clock nets had no wire
+  parasitics in the final report. Fix: a hook renames those buffers before extraction. A first
+  version renamed every instance with brackets, registers too, and the SPEF then failed to
+  parse, which the script caught as a failed flow.
+
+Per-corner slack in the flow
+  OpenROAD 26Q2 has no corner option on report_worst_slack, and the stock metrics hold only
+  the worst over both corners. Fix: a hook writes the setup and hold slack of each corner with
+  sta::worst_slack after the final report.
+
+Reset bound that hid the clocked paths
+  A 10 ns max delay on the rst_n input set the setup figure to 9.63 ns. The reset is released
+  through the synchronizer, so the bound is now one clock period and the clocked paths set the
+  figure.
+
+Fill placed after routing
+  The stock flow places fill only after detailed routing, where the router never checks it.
+  Fix: fill cells alone (no decap cells) are placed before detailed routing.
