@@ -125,11 +125,11 @@ at 85 C) ran at those temperatures at each crossing, and the table gives the wor
      - -138 / 165
      - -137 / 162
    * - noise at 85 C (800 e-)
-     - 664
-     - 674
-     - 655
-     - 660
+     - 695
+     - 695
+     - 683
      - 685
+     - 707
    * - linearity (0.3 % of FS)
      - 0.013
      - 0.014
@@ -143,8 +143,11 @@ and the late-VDDL start-up bench were not run at the crossings. ``signoff sim`` 
 at the three with a MIM off typical (1.121 to 1.362 V against 1.20 to 1.30 V). That row
 belongs to the typical corner only, and the row fullscale holds there.
 
-The noise at ff, 3.6 V (685 e-) is the highest of all runs, because the buffer term rises to
-218 e- there. It keeps 35 e- under the 720 e- held at the sign-off corners.
+The noise at ff, 3.6 V (707 e-) is the highest of the crossings, because the buffer term rises
+to 280 e- there. It keeps 13 e- under the 720 e- held at the sign-off corners. The noise row
+was run again at every crossing after the noise rig was made to hold HOLD at its dark level
+(the failure notes, section Model, logic and the noise rig). The first runs had read 655 to
+685 e- with HOLD left to leakage.
 
 Supply order
 ------------

@@ -220,8 +220,8 @@ HOLD left to leakage in the noise rig
   tt). It was seen when the model sweep ran the noise bench at 0 and 27 C. Fix: a noiseless
   1 GOhm from HOLD to the CTIA output in the rig, which holds HOLD at the dark level (pole at
   80 Hz). The buffer term rose from 172 to 255 e- at tt, 85 C, and the total to 695, 708 and
-  682 e- at tt, slow and fast. The noise figures of doc/crossings.rst were taken before this
-  fix.
+  682 e- at tt, slow and fast. The noise row at the crossings was run again with the fix, and
+  its highest figure is now 707 e- at ff, 3.6 V (the crossing notes).
 
 Code sweep of the follower
   The model's DC run of the buffer and DAC at all 64 codes took 50 to 70 s, where the sweep of

@@ -1,0 +1,385 @@
+MELCA datasheet
+===============
+
+MELCA is a hard macro for one column of a hybrid infrared focal-plane readout on IHP SG13G2.
+A capacitive transimpedance amplifier (CTIA) integrates the detector current onto a 200 fF
+MIM capacitor, 1 to 50 nA over 5 us for a 1.25 V full scale. A transmission-gate
+sample-and-hold keeps one frame while the next one integrates, and a two-stage Miller buffer
+drives the 2 pF column bus. A 6-bit current-steering trim DAC in the buffer's first-stage
+load cancels the column offset, which is the fixed-pattern noise seen first. The analog core
+runs on sg13_hv devices from VDDA. The DAC switches and the logic run on sg13_lv devices from
+VDDL, each DAC switch under an sg13_hv cascode, so no lv device sees VDDA.
+
+The trim step is 2 · I_unit / gm1, one DAC unit moved from one load node to the other. The
+buffer's input pair takes its current from a constant-gm cell (gm1 = k / R) while the DAC
+units are ratioed from IBIAS, so the step is 2 · I_unit · R / k and moves by about 1 % from
+0 to 85 C. IBIAS must therefore be a temperature-stable current.
+
+Ports
+-----
+
+=============  ======  ==================  ===============================================
+port           dir     level               use
+=============  ======  ==================  ===============================================
+VDDA           supply  3.0 to 3.6 V        analog core and phase drivers
+VDDL           supply  1.08 to 1.32 V      DAC switches and logic
+VSS            ground  0                   one ground for both domains
+DET            in      about VREF          detector bump, CTIA inverting input
+VREF           in      1.20 V              CTIA reference and detector bias
+IBIAS          in      10 uA into the pin  master bias, temperature-stable
+RST, SMP       in      VDDL logic          reset and sample phases from frame_timer
+TRIM[5:0]      in      VDDL logic          trim code from trim_reg, 32 after reset
+OUT            out     1.2 to 2.45 V       buffer output into the 2 pF bus
+=============  ======  ==================  ===============================================
+
+The logic block (``melca_logic``: a two-flop reset synchronizer, ``frame_timer`` and
+``trim_reg``) has these ports.
+
+=========  ===  ==================================================================
+port       dir  use
+=========  ===  ==================================================================
+clk        in   10 MHz readout clock
+rst_n      in   asynchronous reset, low active, released through the synchronizer
+sdi        in   serial trim data, MSB first
+shift      in   shifts sdi into the segment on a rising clock edge
+load       in   copies the segment to TRIM on a rising clock edge
+sdo        out  MSB of the segment, to the next column's sdi
+rst, smp   out  phases to the channel's RST and SMP
+trim[5:0]  out  code to the channel's TRIM, 32 after reset
+=========  ===  ==================================================================
+
+Operating conditions
+--------------------
+
+========================  ===================================================
+quantity                  range
+========================  ===================================================
+VDDA                      3.0 to 3.6 V
+VDDL                      1.08 to 1.32 V
+VREF                      1.20 V, shared by the array
+IBIAS                     10 uA into the pin, temperature-stable
+temperature               0 to 85 C
+clock                     10 MHz
+detector                  1 pF and 1 GOhm in parallel, biased at VREF
+column bus                2 pF
+========================  ===================================================
+
+Every sg13_hv device whose gate swings the whole VDDA (the phase drivers and the switches)
+uses L of at least 0.6 um (NMOS) or 0.5 um (PMOS), the lengths at which the PDK runs its own
+I/O devices at 3.6 V.
+
+Supply order. VDDA may come first, with VDDL up to 50 us late: the lv nodes of the DAC then
+stay under 1.32 V while VDDL is off and within VDDL + 0.1 V once it is up (rows
+lv_nodes_vddl_off and lv_nodes_vddl_on, bench startup_vddl_late). Both supplies ramped
+together were run once on a copy of the start-up deck (lv nodes at most 0.91 V at tt and
+1.07 V at slow). VDDL before VDDA was not run. From a supply ramp of 10 us the channel output
+settles within 5 mV of its dark level 5.3 us after the ramp (row startup).
+
+Timing
+------
+
+The integration window runs from the falling edge of RST to the falling edge of SMP. SMP
+covers the last 8 clocks of integration, because the CTIA must recover the charge shared with
+Ch, which still holds the previous frame. RST rises one clock after SMP falls, so RST and SMP
+never overlap, and the hold lasts the rest of the frame, while the next frame integrates.
+
+===================  ===============  ====================
+phase                clocks           at 10 MHz
+===================  ===============  ====================
+RST high             5                0.5 us
+integration          INT_CYCLES (50)  5.0 us
+SMP high             last 8 of them   0.8 us
+idle after SMP       1                0.1 us
+frame                INT_CYCLES + 6   5.6 us
+===================  ===============  ====================
+
+INT_CYCLES must be at least 8, the length of the sample. Nothing in the RTL checks it.
+
+The trim codes of an array load through one chain. With shift high, each rising clock edge
+moves sdi into the segment, MSB first, and sdo shows the segment's MSB, so the code for the
+column farthest down the chain is shifted in first. With load high, a rising edge copies the
+segment, as it stood before that edge, to TRIM, so the DAC never sees a code while it shifts.
+After reset the segment and TRIM both hold 32, and the first RST falls 7 clocks after rst_n
+is released (2 synchronizer clocks and 5 reset clocks).
+
+The logic was taken through the PDK's stock OpenROAD flow at its slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) libraries with a 5 % derate on both. It is 87 cells (22 flip-flops) in a
+100 by 100 um die, with a worst setup slack of 78.9 ns and a worst hold slack of 0.13 ns on
+the 100 ns clock, and no routing violation.
+
+Electrical characteristics
+--------------------------
+
+The corners are tt (3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, 0 C, wcs resistors and
+capacitors) and fast (ff, 3.6 V, 1.32 V, 85 C, bcs resistors and capacitors). Every figure is
+from the sign-off run, ``signoff run signoff/melca.toml`` as CI made it on commit 373032a,
+unless the table says otherwise. Its source is one of three:
+
+- extracted: ctia_ota, ctia_network, sample_hold and col_buffer simulated from the netlists
+  extracted from their layouts, and the DAC, bias, constant-gm cell and phase drivers from
+  their schematics with junction areas and estimated wire loads,
+- model: the Python model fitted to block runs of the extracted core,
+- RTL: the logic in Icarus or through the stock flow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - limit
+     - tt
+     - slow
+     - fast
+     - bench, source
+   * - full scale, 50 nA for 5 us (V)
+     - 1.20 to 1.30 at tt, 1.10 to 1.45
+     - 1.230
+     - 1.121
+     - 1.363
+     - channel, extracted
+   * - trimmed offset at 27 C, 10 samples (mV)
+     - ±0.5
+     - -0.32 to 0.26
+     - -0.35 to 0.30
+     - -0.25 to 0.22
+     - offset, extracted
+   * - trimmed offset at 0 C, 10 samples (mV)
+     - ±1.5 (±1.0 stretch)
+     - -0.34 to 0.23
+     - -0.33 to 0.35
+     - -0.31 to 0.11
+     - offset, extracted
+   * - trimmed offset at 85 C, 10 samples (mV)
+     - ±1.5 (±1.0 stretch)
+     - -0.29 to 0.27
+     - -0.41 to 0.14
+     - -0.24 to 0.41
+     - offset, extracted
+   * - untrimmed offset, sigma of 10 samples (mV)
+     - printed
+     - 2.09
+     - 2.03
+     - 2.18
+     - offset, extracted
+   * - trim span up / down (mV)
+     - at least 16
+     - 20.3 / 21.0
+     - 22.7 / 23.5
+     - 18.2 / 18.8
+     - trim, schematic of DAC and buffer
+   * - smallest code step (mV)
+     - at least 0
+     - 0.654
+     - 0.733
+     - 0.586
+     - trim, schematic of DAC and buffer
+   * - linearity, 1 to 50 nA (% of 1.25 V)
+     - at most 0.3
+     - 0.012
+     - 0.017
+     - 0.013
+     - linearity, extracted
+   * - settling 80 ns after a 1.2 V step, worst of 0, 27, 85 C (mV)
+     - at most 1
+     - 0.065
+     - 0.016
+     - 0.050
+     - settling, extracted
+   * - input-referred noise at 85 C (e- rms)
+     - at most 800 (600 stretch)
+     - 695
+     - 708
+     - 682
+     - noise, extracted, estimate from .noise
+   * - power with a 10 MHz readout (mW)
+     - at most 1.6
+     - 1.11
+     - not run
+     - not run
+     - power, extracted
+   * - model against transistors, 1 to 50 nA (% of 1.25 V)
+     - at most 0.5
+     - 0.037
+     - 0.031
+     - 0.050
+     - model, model and extracted
+   * - CTIA phase margin, worst of 0, 27, 85 C (deg)
+     - at least 60
+     - 89.8
+     - 90.6
+     - 89.5
+     - ctia_loop, extracted
+   * - buffer phase margin, worst of 0, 27, 85 C (deg)
+     - at least 60
+     - 81.1
+     - 86.1
+     - 75.7
+     - buffer_loop, extracted
+   * - start-up after a 10 us supply ramp (us)
+     - at most 20
+     - 5.27
+     - 5.27
+     - 5.31
+     - startup, extracted
+   * - logic bench failures / unknown outputs after reset
+     - 0 / 0
+     - 0 / 0
+     -
+     -
+     - rtl, RTL
+   * - logic setup / hold slack, worst of slow and fast (ns)
+     - at least 0
+     - 78.9 / 0.13
+     -
+     -
+     - flow, RTL
+   * - routing violations of the logic
+     - 0
+     - 0
+     -
+     -
+     - flow, RTL
+
+The noise is an estimate from .noise of each switched state, because ngspice has no periodic
+noise analysis. At slow, 85 C its terms are 602 e- for the charge frozen on DET when RST
+opens, 237 e- for the OTA at the sample, 275 e- for the buffer, 65 e- for the sampling kT/C
+and 44 e- for the detector shunt. The 600 e- stretch row is missed. Without a sample of the
+reset level the reset term alone stays above sqrt(kT (Cint + Cd)), about 520 e- at 85 C.
+
+The model records below come from ``make model-sweep``, which fits the model at 0, 27 and
+85 C at each corner's process and supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - model record
+     - tt
+     - slow
+     - fast
+   * - linearity over 100 currents, 1 to 50 nA (% of 1.25 V)
+     - 0.0002
+     - 0.0004
+     - 0.0004
+   * - conversion gain (mV/nA)
+     - 24.60
+     - 22.39
+     - 27.29
+   * - trim step at 27 C (mV)
+     - 0.655
+     - 0.734
+     - 0.578
+   * - largest DNL at 27 C (mV)
+     - 0.039
+     - 0.056
+     - 0.027
+   * - untrimmed offset at code 32, 27 C (mV)
+     - 1.58
+     - 1.50
+     - 1.47
+   * - offset trimmed at 27 C, read at 0, 27 and 85 C (mV)
+     - 0.23, 0.27, 0.28
+     - 0.05, 0.04, -0.02
+     - -0.33, -0.26, -0.13
+   * - noise of one frame at 27 C (e- rms)
+     - 637
+     - 649
+     - 625
+
+The model's linearity takes every frame over exactly 5 us after a frame of the same current.
+The linearity bench on the transistors reads frames in an order that puts 1 nA after 50 nA,
+with windows taken from the co-simulated logic's edges, so its figure also holds the frame
+memory and the placement of those edges. The model's offsets are those of a channel without
+mismatch, trimmed to its own best code.
+
+Trim procedure
+--------------
+
+The procedure is ``melca.trim.trim``. It trims one column in the dark at 27 C, at the
+column's own process and supply, and runs in the same way on the transistors (the offset
+bench) and on the model (the tests).
+
+1. Set code 16 and read the dark output. Set code 48 and read it again. A reading is the mean
+   of 128 dark frames, each read after a short dark integration.
+2. Take the line through the two readings, each less VREF, and find the code where it crosses
+   zero. Round it to the nearest code and keep it within 0 to 63.
+3. Set that code and read again. This is the verification.
+4. If the verified offset is more than 0.5 mV from zero, read the neighbouring code toward
+   zero (one code down for a positive offset, one up for a negative one) and keep whichever
+   of the two codes reads closer to zero. No further step is taken.
+5. Load the kept code into the column's trim register.
+
+A column fails with its reason, and gets no code, in any of these cases:
+
+- a reading is missing, or is not a list of frames, or holds a value that is not a number,
+- a reading holds fewer than 128 frames,
+- a reading's mean lies outside 1.0 to 2.8 V, where the buffer sits on a rail,
+- the output does not rise with the code between codes 16 and 48,
+- the offset still misses 0.5 mV at code 0 or 63 (out of trim range),
+- the offset still misses 0.5 mV after the one step.
+
+One dark frame carries about 0.5 mV rms of read noise at OUT (637 e- on 201 fF at tt, 27 C),
+so a 128-frame reading carries about 0.045 mV rms. The procedure checks against the limit
+itself. Its guard band lies in the step: the best code leaves at most half a step plus the
+DNL, 0.37 + 0.06 mV at the slow corner's 0.734 mV step, which keeps about 0.07 mV, or 1.5
+times the rms of one reading, between the worst trimmed column and the 0.5 mV limit. The
+offset bench runs the procedure on the transistors with one reading per code, because ngspice
+transients carry no noise. In the tests the procedure trims 1000 model columns at each corner,
+each with its own offset (sigma of the offset bench's samples), DAC unit errors (0.45 % a unit)
+and noise drawn from a fixed seed, and 1000 of 1000 land within 0.5 mV at tt, slow and fast
+with no column failed. A miss would be listed there, not failed.
+
+Model
+-----
+
+``melca.model`` gives the output of one frame as
+
+::
+
+    OUT = VREF + Vos + LSB (code - 31.5) + DNL(code) + Q / Cint (1 - e(OUT)) + p(OUT) + n
+
+with Q = I · t_int, e the finite-gain error and the ramp lag of the loop, p the S&H pedestal,
+a memory term for the charge shared with the previous frame's hold, and n a Gaussian draw of
+the frame's noise. Every parameter comes from a block run at the corner and temperature of
+the model.
+
+===========================  ==========  ============================================================
+parameter                    unit        block run
+===========================  ==========  ============================================================
+Cint                         F           ctia_network, AC at 100 kHz with RST low
+DET capacitance              F           ctia_ota and ctia_network, AC at 100 kHz, plus the 1 pF detector
+OTA DC transfer              V           ctia_ota with its loop closed at DC, output swept 1.05 to 2.75 V
+dark level                   V           CTIA and S&H with their phase drivers, a dark frame
+ramp lag                     s           the same run, the shortfall of a 50 nA frame less the finite gain
+memory                       1           the same run, a dark frame after the 50 nA frame
+pedestal and its slope       V, V/V      the same run, HOLD less CTIA_OUT at the dark and the 50 nA level
+follower offset              V           col_buffer with the DAC at code 32, DC, HOLD 1.1 to 2.75 V
+trim transfer, LSB, DNL      V           col_buffer and trim_dac, DC, all 64 codes
+noise of one frame           e- rms      the noise bench's terms at the same temperature
+===========================  ==========  ============================================================
+
+The model bench (``python3 -m melca.model_bench``) fits the parameters at the corner it runs
+at, then runs the whole channel on transistors with its logic at 5, 25, 50, 1 and 10 nA (one
+frame each, 1 nA right after 50 nA) and compares every frame with the model's prediction of
+it. The logic's edges land up to 1.5 ns off the clock grid, so each frame's integration window
+is taken from that frame's own RST and SMP edges. The fitted ramp lag is 44 to 52 ns, about
+1 % of the swing, and the memory is about 90 ppm of the step between two frames.
+
+Layout
+------
+
+The CTIA OTA, the integration network, the sample-and-hold and the buffer are drawn as four
+cells of 40 um width, the column pitch. Both input pairs are common centroid with dummies at
+the row ends. One column holds 2200 um2 of MIM (Cint 132, Ch 1334, Cc 734). The PDK recommends
+at most 174,800 um2 of MIM a chip, which allows 79 columns, so a wider array needs Ch or Cc in
+another capacitor. The 12 pF reset load is hv NMOS gate and takes no MIM.
+
+Plots
+-----
+
+The plots are drawn by ``make datasheet-plots`` from the records of ``make model-sweep``, and
+the layout by ``make plot``.
+
+.. image:: trim_transfer.png
+.. image:: offset_temperature.png
+.. image:: linearity_residual.png
+.. image:: noise_terms.png
+.. image:: core_layout.png

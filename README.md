@@ -40,26 +40,37 @@ and the offset bench takes 10 fixed-seed mismatch samples at each.
 | mean code step, lsb_mv (mV) | 0.53 to 0.80 planned | 0.655 | 0.735 | 0.587 | trim |
 | linearity, 1 to 50 nA (% of 1.25 V) | at most 0.3 | 0.012 | 0.017 | 0.013 | linearity |
 | settling 80 ns after a 1.2 V step (mV) | at most 1 | 0.065 | 0.016 | 0.050 | settling |
-| input-referred noise at 85 C (e- rms) | at most 800 (600 stretch) | 669 | 674 | 663 | noise |
+| input-referred noise at 85 C (e- rms) | at most 800 (600 stretch) | 695 | 708 | 682 | noise |
 | power, 10 MHz readout (mW) | at most 1.6 | 1.11 | not run | not run | power |
 | CTIA phase margin (deg) | at least 60 | 89.8 | 90.6 | 89.5 | ctia_loop |
 | buffer phase margin (deg) | at least 60 | 81.1 | 86.1 | 75.7 | buffer_loop |
+| model against transistors, 1 to 50 nA (% of 1.25 V) | at most 0.5 | 0.037 | 0.031 | 0.050 | model |
 | start-up after a 10 us ramp (us) | at most 20 | 5.27 | 5.27 | 5.31 | startup |
 | lv nodes of the DAC with VDDL off (V) | at most 1.32 (own row) | 0.91 | 1.06 | 0.69 | startup_vddl_late |
 | lv nodes under VDDL + 0.1 V once up (V) | at least 0 (own row) | 0.10 | 0.10 | 0.10 | startup_vddl_late |
 | frame-to-frame memory, dark after 50 nA (mV) | under 0.3 planned | 0.075 | 0.069 | 0.086 | channel |
 | DET excursion against VREF (mV) | printed | −138 / 162 | −134 / 159 | −141 / 166 | channel |
+| logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | rtl (Icarus) |
+| logic setup / hold slack, worst of slow and fast (ns) | at least 0 | 78.9 / 0.13 | | | flow (stock OpenROAD flow) |
+| routing violations of the logic | 0 | 0 | | | flow |
 
 The loop and settling figures are the worst over 0, 27 and 85 C, and the noise figure is at
-85 C. The benches that co-simulate the logic move by a few uV between two runs of the same
-inputs and seed (linearity by about 0.002 % of full scale), and we have seen this in no other
-bench. The whole CI run took 23 minutes on 8 cores (161 CPU minutes), and its
-longest single run is the linearity bench at about 400 s a corner. Power is a row of the typical corner only. The noise is an estimate from .noise of each
-switched state, because ngspice has no periodic noise analysis. Its terms at slow, 85 C are
-602 e- for the charge frozen on DET at reset release, 237 e- for the OTA at the sample, 169 e-
-for the buffer, 65 e- for the sampling kT/C and 44 e- for the detector shunt, with 1.196 pF on
-DET of which 41 fF is extracted wiring. The stretch noise row (600 e-) is missed, and without
-a reset-level sample it is not expected (the reset term alone stays above about 520 e-).
+85 C. Power is a row of the typical corner only, and the logic rows run once, in Icarus and
+through the PDK's stock OpenROAD flow at its own slow and fast libraries with a 5 % derate.
+The benches that co-simulate the logic move by a few uV between two runs of the same inputs
+and seed (linearity by about 0.002 % of full scale), and we have seen this in no other bench.
+The whole CI run of this landing (commit 373032a, on a fresh clone with an empty HOME) took
+29.2 minutes on 8 cores and 204 CPU minutes, 0.8 minutes under the 30 minutes that CI aims
+at. The channel's sign-off took 28.7 of them (1650 s of rows, 71 s of planted faults), and its
+longest single runs are the linearity bench at about 480 s a corner and the model bench at
+about 420 s a corner.
+
+The noise is an estimate from .noise of each switched state, because ngspice has no periodic
+noise analysis. Its terms at slow, 85 C are 602 e- for the charge frozen on DET at reset
+release, 237 e- for the OTA at the sample, 275 e- for the buffer, 65 e- for the sampling kT/C
+and 44 e- for the detector shunt, with 1.196 pF on DET of which 41 fF is extracted wiring. The
+stretch noise row (600 e-) is missed, and without a reset-level sample it is not expected (the
+reset term alone stays above about 520 e-). It is the one item left in `signoff/pending`.
 
 The drawn cells also pass their own configuration, `signoff run signoff/core.toml`: zero DRC
 errors, an LVS match, and one row on each cell alone at every corner (OTA gain 76.5 to
@@ -67,9 +78,32 @@ errors, an LVS match, and one row on each cell alone at every corner (OTA gain 7
 0.39 mV against 1, buffer phase margin 79.0 to 88.3 deg against 60). The crossings of the
 specification's ranges are recorded in doc/crossings.rst. The CTIA's noise factor F in the
 reset state is 1.46 at tt, from `signoff sim signoff/melca.toml ctia_noise --schematic`, a
-bench that `signoff run` leaves out because no row uses it. The model, the logic bench and
-flow and the datasheet are not built yet, and `signoff/pending` lists them with every row
-they hold open.
+bench that `signoff run` leaves out because no row uses it.
+
+Four planted faults guard the parts they test, each a patch that signoff applies to a copy:
+a swapped complement on the DAC's MSB (caught by trim_monotonic), the DAC's reference mirror
+drawn at a quarter in place of half (caught by trim_span_up; on a copy at tt the span fell to
+10.5 mV and the model's LSB from 0.655 to 0.340 mV), the end of the sample window compared with <= (caught by the logic bench) and
+the names of the CTIA pair's crossover swapped in the layout (caught by LVS in
+`signoff/core.toml`).
+
+## Model
+
+`melca/model.py` gives the output of one frame from the plan's equation, OUT = VREF + Vos +
+LSB · (code - 31.5) + DNL(code) + Q / Cint · (1 - e(OUT)) + p(OUT) + n, and every parameter
+comes from a block run of the extracted core at the same corner and temperature (Cint and the
+DET capacitance from AC runs, the OTA's DC transfer, the dark level, ramp lag, memory and
+pedestal from three frames of the CTIA and S&H, the follower offset and all 64 codes from a DC
+run of the buffer and DAC, and the frame noise from the noise bench). The model bench fits it
+at the corner and compares it with the transistor channel at five currents, each frame's
+window taken from its own RST and SMP edges. `make model-sweep` fits the model at 0, 27 and
+85 C at each corner and writes the long records to `build/model/`: linearity over 100
+currents (0.0002 to 0.0004 % of full scale), the offset against temperature and the trim
+transfer. `make datasheet-plots` draws the datasheet's plots from them. The trim procedure
+runs against the model in `tests/test_trim_model.py`, on 1000 columns a corner with noise from
+a fixed seed, and 1000 of 1000 land within 0.5 mV at tt, slow and fast. The parameter files
+the tests read (`tests/cases/model_params_*_27c.json`) are copies of the sweep's output and
+say so in their first key.
 
 ## Layout
 
@@ -81,7 +115,7 @@ from the left and right cell edges, so columns abut at the 40 um pitch. `signoff
 judges DRC, LVS and one row on each cell alone, and `signoff/melca.toml` simulates the
 extracted cells in every bench of the channel. A DRC of one cell has no neighbour, so
 `make abutment` places two copies of each cell at the 40 um pitch and runs the PDK's own
-KLayout deck on them (one thread, density off). It reported no violation at this landing,
+KLayout deck on them (one thread, density off). It reported no violation on the cells as drawn,
 and 8 rules broken (NW.b and M1.b among them) with the copies moved to 38.5 um. It is not
 part of CI.
 
@@ -108,24 +142,30 @@ make test       # the tests that CI runs
 
 The machine needs ngspice 45 with its XSPICE code models, Icarus Verilog, Python 3 with pip,
 the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, a Python with the klayout module
-(`$PYTHON_EXE`), and `signoff`, the sign-off command of this project. `make layout` draws the
-four core cells into `build/gds/`, and `make signoff` runs `signoff run` on
-`signoff/melca.toml` (the channel) and `signoff/core.toml` (the drawn cells). Each run's last
-line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
-failure stands in `signoff/pending`.
+(`$PYTHON_EXE`), OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys, and
+`signoff`, the sign-off command of this project. `make layout` draws the four core cells into
+`build/gds/`, and `make signoff` runs `signoff run` on `signoff/melca.toml` (the channel) and
+`signoff/core.toml` (the drawn cells). Each run's last line is its verdict, and only SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
+
+Longer records are make targets outside CI: `make model-sweep` (the model at 0, 27 and 85 C
+at each corner, about 7 minutes a corner), `make datasheet-plots` (the plots in doc/ from the
+sweep's records), `make flow` (the logic through the stock flow on its own) and `make
+abutment`. The datasheet is doc/datasheet.rst.
 
 ## Contents
 
 | folder | what it holds |
 |---|---|
 | spice/ | one leaf block a file, and `melca_channel.spice` which joins them |
-| rtl/ | `frame_timer`, `trim_reg` and the `melca_logic` wrapper for d_cosim |
+| rtl/ | `frame_timer`, `trim_reg`, the `melca_logic` wrapper for d_cosim and the two Icarus testbenches |
 | benches/ | ngspice decks and the includes they share, and the crossings configuration |
 | layout/ | `core.py`, the klayout.db script that draws the core, one module a cell, and `plot.py` |
-| melca/ | the trim procedure, the noise arithmetic and the offset and noise command benches |
+| melca/ | the trim procedure, the model, the noise arithmetic, the command benches (offset, noise, model, rtl), the model sweep and the datasheet plots |
+| flow/ | the script and configuration that take the logic through the stock OpenROAD flow |
 | signoff/ | `melca.toml`, `core.toml`, the locked limits and the pending list |
-| tests/ | pytest tests and the planted faults |
-| doc/ | design review, failure notes, crossings and the layout picture |
+| tests/ | pytest tests, their inputs (cases/) and the planted faults |
+| doc/ | datasheet, design review, failure notes, crossings and the plots |
 
 ## Channel ports
 
