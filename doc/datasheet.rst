@@ -112,7 +112,7 @@ Electrical characteristics
 
 The corners are tt (3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, 0 C, wcs resistors and
 capacitors) and fast (ff, 3.6 V, 1.32 V, 85 C, bcs resistors and capacitors). Every figure is
-from the sign-off run, ``signoff run signoff/melca.toml`` as CI made it on commit 373032a,
+from the sign-off run, ``signoff run signoff/melca.toml`` as CI made it on commit 00a396a,
 unless the table says otherwise. Its source is one of three:
 
 - extracted: ctia_ota, ctia_network, sample_hold and col_buffer simulated from the netlists
@@ -169,7 +169,7 @@ unless the table says otherwise. Its source is one of three:
    * - smallest code step (mV)
      - at least 0
      - 0.654
-     - 0.733
+     - 0.732
      - 0.586
      - trim, schematic of DAC and buffer
    * - linearity, 1 to 50 nA (% of 1.25 V)
@@ -205,7 +205,7 @@ unless the table says otherwise. Its source is one of three:
    * - CTIA phase margin, worst of 0, 27, 85 C (deg)
      - at least 60
      - 89.8
-     - 90.6
+     - 90.5
      - 89.5
      - ctia_loop, extracted
    * - buffer phase margin, worst of 0, 27, 85 C (deg)

@@ -36,13 +36,13 @@ and the offset bench takes 10 fixed-seed mismatch samples at each.
 | trimmed offset at 85 C, 10 samples (mV) | ±1.5 (±1.0 stretch) | −0.29 to 0.27 | −0.41 to 0.14 | −0.24 to 0.41 | offset |
 | untrimmed offset sigma, 10 samples (mV) | printed | 2.09 | 2.03 | 2.18 | offset |
 | trim span up / down (mV) | at least 16 | 20.3 / 21.0 | 22.7 / 23.5 | 18.2 / 18.8 | trim |
-| smallest code step (mV) | at least 0 | 0.654 | 0.733 | 0.586 | trim |
+| smallest code step (mV) | at least 0 | 0.654 | 0.732 | 0.586 | trim |
 | mean code step, lsb_mv (mV) | 0.53 to 0.80 planned | 0.655 | 0.735 | 0.587 | trim |
 | linearity, 1 to 50 nA (% of 1.25 V) | at most 0.3 | 0.012 | 0.017 | 0.013 | linearity |
 | settling 80 ns after a 1.2 V step (mV) | at most 1 | 0.065 | 0.016 | 0.050 | settling |
 | input-referred noise at 85 C (e- rms) | at most 800 (600 stretch) | 695 | 708 | 682 | noise |
 | power, 10 MHz readout (mW) | at most 1.6 | 1.11 | not run | not run | power |
-| CTIA phase margin (deg) | at least 60 | 89.8 | 90.6 | 89.5 | ctia_loop |
+| CTIA phase margin (deg) | at least 60 | 89.8 | 90.5 | 89.5 | ctia_loop |
 | buffer phase margin (deg) | at least 60 | 81.1 | 86.1 | 75.7 | buffer_loop |
 | model against transistors, 1 to 50 nA (% of 1.25 V) | at most 0.5 | 0.037 | 0.031 | 0.050 | model |
 | start-up after a 10 us ramp (us) | at most 20 | 5.27 | 5.27 | 5.31 | startup |
@@ -59,11 +59,11 @@ The loop and settling figures are the worst over 0, 27 and 85 C, and the noise f
 through the PDK's stock OpenROAD flow at its own slow and fast libraries with a 5 % derate.
 The benches that co-simulate the logic move by a few uV between two runs of the same inputs
 and seed (linearity by about 0.002 % of full scale), and we have seen this in no other bench.
-The whole CI run of this landing (commit 373032a, on a fresh clone with an empty HOME) took
-29.2 minutes on 8 cores and 204 CPU minutes, 0.8 minutes under the 30 minutes that CI aims
-at. The channel's sign-off took 28.7 of them (1650 s of rows, 71 s of planted faults), and its
-longest single runs are the linearity bench at about 480 s a corner and the model bench at
-about 420 s a corner.
+The whole CI run of this landing (commit 00a396a, on a fresh clone with an empty HOME) took
+26.0 minutes on 8 cores and 181 CPU minutes. The channel's sign-off took 25.6 of them (1462 s
+of rows, 76 s of planted faults), and its longest single runs are the linearity bench at about
+440 s a corner and the model bench at about 370 s a corner. signoff starts the benches in the
+order of the configuration, which lists the long ones first.
 
 The noise is an estimate from .noise of each switched state, because ngspice has no periodic
 noise analysis. Its terms at slow, 85 C are 602 e- for the charge frozen on DET at reset
