@@ -250,3 +250,11 @@ Reset bound that hid the clocked paths
 Fill placed after routing
   The stock flow places fill only after detailed routing, where the router never checks it.
   Fix: fill cells alone (no decap cells) are placed before detailed routing.
+
+Sign-off run near its time again
+  With the model bench and the flow added, the CI run took 29.2 minutes (204 CPU minutes),
+  0.8 minutes under the 30 it aims at. signoff starts the benches in the order of the
+  configuration, and the start-up bench (about 360 s a corner) was listed late and ran on
+  after every offset sample had finished. Fix: the benches are listed long runs first, with
+  the offset samples after them to fill the cores. The next CI run took 26.0 minutes with the
+  same figures.

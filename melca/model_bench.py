@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -6,9 +5,9 @@ import numpy as np
 
 from melca import ngspice
 from melca.model import Parameters, max_error_pct_fs
-from melca.noise_bench import plain_capacitance, subcircuits
+from melca.noise_bench import DETECTOR_F, plain_capacitance, subcircuits
 
-DETECTOR_F = 1e-12
+BENCH = "model bench"
 BRIGHT_A = 50e-9
 FRAME_S = 5.6e-6
 FIRST_S = 0.45e-6
@@ -16,13 +15,6 @@ PROBE_HZ = 100e3
 
 # Five currents over the range, 1 nA right after 50 nA, read one after another.
 CURRENTS_A = (5e-9, 25e-9, 50e-9, 1e-9, 10e-9)
-
-
-def environment(name: str) -> str:
-    value = os.environ.get(name)
-    if not value:
-        raise SystemExit(f"model bench: {name} is not set")
-    return value
 
 
 class Blocks:
@@ -33,6 +25,7 @@ class Blocks:
         self.header = header
         self.netlist = netlist
         self.temp_c = temp_c
+        self.suffix = "" if temp_c is None else f"_{temp_c:g}c"
 
     def deck(self, title: str, body: str, control: str) -> str:
         temp = "" if self.temp_c is None else f".temp {self.temp_c}\n"
@@ -48,13 +41,11 @@ class Blocks:
 """
 
     def run(self, name: str, title: str, body: str, control: str, expect=()) -> dict:
-        suffix = "" if self.temp_c is None else f"_{self.temp_c:g}c"
-        return ngspice.run(self.deck(title, body, control), self.folder, name + suffix,
+        return ngspice.run(self.deck(title, body, control), self.folder, name + self.suffix,
                            expect=expect)
 
     def table(self, name: str, columns: int) -> np.ndarray:
-        suffix = "" if self.temp_c is None else f"_{self.temp_c:g}c"
-        path = self.folder / f"{name}{suffix}.txt"
+        path = self.folder / f"{name}{self.suffix}.txt"
         if not path.is_file():
             raise ngspice.SimulationError(f"no table {path}")
         data = np.loadtxt(path, ndmin=2)
@@ -64,9 +55,8 @@ class Blocks:
 
     # OTA DC TRANSFER AND INPUT CAPACITANCE
     def ota(self) -> tuple:
-        suffix = "" if self.temp_c is None else f"_{self.temp_c:g}c"
         control = f"""dc vshift -0.15 1.55 0.01
-wrdata ota{suffix}.txt v(out) v(det)
+wrdata ota{self.suffix}.txt v(out) v(det)
 alter vshift dc=0.6
 ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}
 let cin_f = imag(1/v(det))/(2*pi*{PROBE_HZ:g})
@@ -117,11 +107,10 @@ print det_total_f"""
 
     # BUFFER AND TRIM DAC AT DC
     def follower(self) -> tuple:
-        suffix = "" if self.temp_c is None else f"_{self.temp_c:g}c"
         control = f"""dc vin 1.1 2.75 0.05
-wrdata follower{suffix}.txt v(out) v(inp)
+wrdata follower{self.suffix}.txt v(out) v(inp)
 dc vcode 0 63 1
-wrdata trim{suffix}.txt v(out) v(b5)"""
+wrdata trim{self.suffix}.txt v(out) v(b5)"""
         self.run("follower", "buffer and trim DAC at DC", ".include benches/model_follower.inc",
                  control)
         data = self.table("follower", 4)
@@ -205,10 +194,10 @@ def channel_run(blocks: Blocks, currents_a) -> tuple:
 
 
 def main() -> int:
-    header = environment("SIGNOFF_HEADER")
-    netlist = environment("SIGNOFF_NETLIST")
-    folder = Path(environment("SIGNOFF_DIR"))
-    temp_c = float(environment("SIGNOFF_TEMP"))
+    header = ngspice.environment("SIGNOFF_HEADER", BENCH)
+    netlist = ngspice.environment("SIGNOFF_NETLIST", BENCH)
+    folder = Path(ngspice.environment("SIGNOFF_DIR", BENCH))
+    temp_c = float(ngspice.environment("SIGNOFF_TEMP", BENCH))
     blocks = Blocks(folder, header, netlist)
 
     try:

@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -10,18 +9,12 @@ from melca.model_bench import Blocks
 from melca.noise import rss
 from melca.noise_bench import noise_terms
 
+BENCH = "model sweep"
 TEMPS_C = (0, 27, 85)
 TRIM_TEMP_C = 27
 WINDOW_S = 5e-6
 LINEARITY_CURRENTS_A = np.linspace(1e-9, 50e-9, 100)
 OUTPUT = ngspice.ROOT / "build" / "model"
-
-
-def environment(name: str) -> str:
-    value = os.environ.get(name)
-    if not value:
-        raise SystemExit(f"model sweep: {name} is not set")
-    return value
 
 
 def linearity(params: Parameters) -> np.ndarray:
@@ -40,10 +33,10 @@ def best_code(params: Parameters) -> int:
 
 
 def main() -> int:
-    header = environment("SIGNOFF_HEADER")
-    netlist = environment("SIGNOFF_NETLIST")
-    folder = Path(environment("SIGNOFF_DIR"))
-    corner = environment("SIGNOFF_CORNER")
+    header = ngspice.environment("SIGNOFF_HEADER", BENCH)
+    netlist = ngspice.environment("SIGNOFF_NETLIST", BENCH)
+    folder = Path(ngspice.environment("SIGNOFF_DIR", BENCH))
+    corner = ngspice.environment("SIGNOFF_CORNER", BENCH)
     OUTPUT.mkdir(parents=True, exist_ok=True)
 
     fits, noise = {}, {}

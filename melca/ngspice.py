@@ -11,6 +11,14 @@ class SimulationError(RuntimeError):
     pass
 
 
+def environment(name: str, bench: str) -> str:
+    """A variable that signoff sets for a command bench; a bench without it stops."""
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"{bench}: {name} is not set")
+    return value
+
+
 def kit_root() -> Path:
     root = os.environ.get("PDK_ROOT")
     if not root:

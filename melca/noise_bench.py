@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -7,17 +6,11 @@ import numpy as np
 from melca import ngspice
 from melca.noise import (ELECTRON, ktc_electrons, rms_from_density, rss, shunt_electrons)
 
+BENCH = "noise bench"
 INTEGRATION_S = 5e-6
 SHUNT_OHM = 1e9
 DETECTOR_F = 1e-12
 SWEEP = "dec 20 1 10G"
-
-
-def environment(name: str) -> str:
-    value = os.environ.get(name)
-    if not value:
-        raise SystemExit(f"noise bench: {name} is not set")
-    return value
 
 
 def subcircuits(netlist: str) -> dict:
@@ -216,10 +209,10 @@ EQOUT qcharge qdet xdut.ctia_out 0 -1"""
 
 
 def main() -> int:
-    header = environment("SIGNOFF_HEADER")
-    netlist_path = environment("SIGNOFF_NETLIST")
-    folder = Path(environment("SIGNOFF_DIR"))
-    temp_c = float(environment("SIGNOFF_TEMP"))
+    header = ngspice.environment("SIGNOFF_HEADER", BENCH)
+    netlist_path = ngspice.environment("SIGNOFF_NETLIST", BENCH)
+    folder = Path(ngspice.environment("SIGNOFF_DIR", BENCH))
+    temp_c = float(ngspice.environment("SIGNOFF_TEMP", BENCH))
 
     try:
         terms, capacitances = noise_terms(folder, header, netlist_path, temp_c)

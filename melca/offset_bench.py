@@ -1,10 +1,10 @@
-import os
 import sys
 from pathlib import Path
 
 from melca import ngspice
 from melca.trim import TrimError, mean_offset, trim
 
+BENCH = "offset bench"
 VREF = 1.20
 TRIM_TEMP = 27
 READ_TEMPS = (0, 27, 85)
@@ -13,13 +13,6 @@ UNTRIMMED_CODE = 32
 # ngspice transients carry no noise, so one dark frame is the mean of any number of them
 # and each code is read once. On the tester every reading averages trim.FRAMES frames.
 NOISELESS_FRAMES = 1
-
-
-def environment(name: str) -> str:
-    value = os.environ.get(name)
-    if not value:
-        raise SystemExit(f"offset bench: {name} is not set")
-    return value
 
 
 def reading_deck(header: str, netlist: str, code: int, temp_c: float) -> str:
@@ -61,9 +54,9 @@ class Channel:
 
 
 def main() -> int:
-    header = environment("SIGNOFF_HEADER")
-    netlist = environment("SIGNOFF_NETLIST")
-    folder = Path(environment("SIGNOFF_DIR"))
+    header = ngspice.environment("SIGNOFF_HEADER", BENCH)
+    netlist = ngspice.environment("SIGNOFF_NETLIST", BENCH)
+    folder = Path(ngspice.environment("SIGNOFF_DIR", BENCH))
     channel = Channel(folder, header, netlist)
 
     try:
