@@ -112,7 +112,7 @@ Electrical characteristics
 
 The corners are tt (3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, 0 C, wcs resistors and
 capacitors) and fast (ff, 3.6 V, 1.32 V, 85 C, bcs resistors and capacitors). Every figure is
-from the sign-off run, ``signoff run signoff/melca.toml`` as CI made it on commit 00a396a,
+from the sign-off run, ``signoff run signoff/melca.toml`` as CI made it on commit e8d34e2,
 unless the table says otherwise. Its source is one of three:
 
 - extracted: ctia_ota, ctia_network, sample_hold and col_buffer simulated from the netlists

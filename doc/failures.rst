@@ -256,5 +256,5 @@ Sign-off run near its time again
   0.8 minutes under the 30 it aims at. signoff starts the benches in the order of the
   configuration, and the start-up bench (about 360 s a corner) was listed late and ran on
   after every offset sample had finished. Fix: the benches are listed long runs first, with
-  the offset samples after them to fill the cores. The next CI run took 26.0 minutes with the
-  same figures.
+  the offset samples after them to fill the cores. The next CI runs took 26.0 and 22.0 minutes
+  with the same figures.

@@ -59,11 +59,13 @@ The loop and settling figures are the worst over 0, 27 and 85 C, and the noise f
 through the PDK's stock OpenROAD flow at its own slow and fast libraries with a 5 % derate.
 The benches that co-simulate the logic move by a few uV between two runs of the same inputs
 and seed (linearity by about 0.002 % of full scale), and we have seen this in no other bench.
-The whole CI run of this landing (commit 00a396a, on a fresh clone with an empty HOME) took
-26.0 minutes on 8 cores and 181 CPU minutes. The channel's sign-off took 25.6 of them (1462 s
-of rows, 76 s of planted faults), and its longest single runs are the linearity bench at about
-440 s a corner and the model bench at about 370 s a corner. signoff starts the benches in the
-order of the configuration, which lists the long ones first.
+The whole CI run of this landing (commit e8d34e2, on a fresh clone with an empty HOME) took
+22.0 minutes on 8 cores and 156 CPU minutes. The channel's sign-off took 21.7 of them (1211 s
+of rows, 92 s of planted faults), and its longest single runs are the linearity bench at about
+370 s a corner and the model bench at about 330 s a corner. signoff starts the benches in the
+order of the configuration, which lists the long ones first. Two earlier runs of this landing,
+with other simulations beside them on the machine, took 29.2 and 26.0 minutes with the same
+figures.
 
 The noise is an estimate from .noise of each switched state, because ngspice has no periodic
 noise analysis. Its terms at slow, 85 C are 602 e- for the charge frozen on DET at reset
