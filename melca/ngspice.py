@@ -5,6 +5,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
+SIM_ARGS = re.compile(r'(sim_args\s*=\s*\[\s*")([^"]+)(")')
 
 
 class SimulationError(RuntimeError):
@@ -51,6 +52,28 @@ def parse_figures(text: str) -> dict:
     return figures
 
 
+def link_cosim_files(deck: str, folder: Path) -> str:
+    """The deck with each d_cosim file linked into folder and named relative to it.
+
+    ngspice lowers the case of sim_args, so a path with a capital letter would not be found and
+    the logic outputs would stay unknown. A lower-case name in the run folder survives.
+    """
+    def link(match):
+        target = Path(match.group(2))
+        if not target.is_absolute():
+            return match.group(0)
+        if not target.is_file():
+            raise SimulationError(f"no co-simulation file {target}")
+        place = folder / f"cosim_{len(links)}.vvp"
+        place.unlink(missing_ok=True)
+        place.symlink_to(target)
+        links.append(place)
+        return f"{match.group(1)}./{place.name}{match.group(3)}"
+
+    links = []
+    return SIM_ARGS.sub(link, deck)
+
+
 def run(deck: str, folder: Path, name: str, expect: tuple = (), timeout: int = 1800) -> dict:
     """Run one deck in folder and return the figures it printed.
 
@@ -60,7 +83,7 @@ def run(deck: str, folder: Path, name: str, expect: tuple = (), timeout: int = 1
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
     path = folder / f"{name}.cir"
-    path.write_text(deck)
+    path.write_text(link_cosim_files(deck, folder))
     log = folder / f"{name}.log"
     try:
         completed = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,

@@ -2,17 +2,13 @@ import sys
 from pathlib import Path
 
 from melca import ngspice
-from melca.trim import TrimError, mean_offset, trim
+from melca.trim import NoiseFreeReading, TrimError, mean_offset, trim
 
 BENCH = "offset bench"
 VREF = 1.20
 TRIM_TEMP = 27
 READ_TEMPS = (0, 27, 85)
 UNTRIMMED_CODE = 32
-
-# ngspice transients carry no noise, so one dark frame is the mean of any number of them
-# and each code is read once. On the tester every reading averages trim.FRAMES frames.
-NOISELESS_FRAMES = 1
 
 
 def reading_deck(header: str, netlist: str, code: int, temp_c: float) -> str:
@@ -45,12 +41,14 @@ class Channel:
         self.netlist = netlist
         self.temp_c = TRIM_TEMP
 
-    def read(self, code: int) -> list:
+    # ngspice transients carry no noise, so each code is read once. On the tester every
+    # reading averages at least trim.FRAMES frames.
+    def read(self, code: int) -> NoiseFreeReading:
         name = f"code{code:02d}_{self.temp_c}c"
         deck = reading_deck(self.header, self.netlist, code, self.temp_c)
         # The offset is printed in uV because $& keeps only six digits of a value.
         figures = ngspice.run(deck, self.folder, name, expect=("dark_offset_uv",))
-        return [VREF + figures["dark_offset_uv"] * 1e-6]
+        return NoiseFreeReading(VREF + figures["dark_offset_uv"] * 1e-6)
 
 
 def main() -> int:
@@ -60,17 +58,15 @@ def main() -> int:
     channel = Channel(folder, header, netlist)
 
     try:
-        untrimmed = mean_offset(UNTRIMMED_CODE, channel.read(UNTRIMMED_CODE), VREF,
-                                NOISELESS_FRAMES)
-        result = trim(channel.read, VREF, frames=NOISELESS_FRAMES)
+        untrimmed = mean_offset(UNTRIMMED_CODE, channel.read(UNTRIMMED_CODE), VREF)
+        result = trim(channel.read, VREF)
         trimmed = {}
         for temp_c in READ_TEMPS:
             channel.temp_c = temp_c
             if temp_c == TRIM_TEMP:
                 trimmed[temp_c] = result.offset_v
             else:
-                trimmed[temp_c] = mean_offset(result.code, channel.read(result.code), VREF,
-                                              NOISELESS_FRAMES)
+                trimmed[temp_c] = mean_offset(result.code, channel.read(result.code), VREF)
     except (TrimError, ngspice.SimulationError) as error:
         print(f"offset bench failed: {error}", file=sys.stderr)
         return 1

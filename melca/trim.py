@@ -1,15 +1,19 @@
 import math
+import statistics
 from dataclasses import dataclass, field
-from typing import Callable, Sequence
+from typing import Callable
 
 CODES = 64
 FIRST_CODE = 16
 SECOND_CODE = 48
 LIMIT_V = 0.5e-3
 
-# One dark frame carries about 0.44 mV rms at OUT, so a reading averages 128 frames
-# (0.04 mV rms) before it is compared with the 0.5 mV limit.
+# One dark frame carries 0.47 to 0.55 mV rms at OUT at 27 C (the model sweep's noise terms on
+# the extracted core, slow to fast), so a reading averages at least 128 frames (under 0.05 mV
+# rms) before it is compared with the 0.5 mV limit. No caller can lower the floor, and a reading
+# whose own standard error is over 0.1 mV is refused.
 FRAMES = 128
+STANDARD_ERROR_V = 0.1e-3
 
 # Dark readings outside this window sit on a rail of the buffer (its input pair leaves
 # saturation under 1.06 V, its output stage over 2.8 V), so they carry no offset.
@@ -21,6 +25,12 @@ class TrimError(ValueError):
     pass
 
 
+@dataclass(frozen=True)
+class NoiseFreeReading:
+    """One dark level from a transistor transient, which carries no noise, in place of frames."""
+    value_v: float
+
+
 @dataclass
 class TrimResult:
     code: int
@@ -29,11 +39,13 @@ class TrimResult:
     stepped: bool = False
 
 
-def mean_offset(code: int, readings: Sequence, target_v: float, frames: int = FRAMES) -> float:
-    """Mean dark offset of the frames read at one code."""
+def frame_values(code: int, readings) -> list:
+    """The frames of one reading as floats; a missing or garbled reading fails."""
     if readings is None:
         raise TrimError(f"no dark reading at code {code}")
-    if isinstance(readings, (str, bytes)) or not hasattr(readings, "__len__"):
+    if isinstance(readings, NoiseFreeReading):
+        readings = [readings.value_v]
+    elif isinstance(readings, (str, bytes)) or not hasattr(readings, "__len__"):
         raise TrimError(f"garbled dark reading at code {code}: {readings!r} is not a list of frames")
     values = []
     for reading in readings:
@@ -46,8 +58,19 @@ def mean_offset(code: int, readings: Sequence, target_v: float, frames: int = FR
         values.append(value)
     if not values:
         raise TrimError(f"no dark reading at code {code}")
-    if len(values) < frames:
-        raise TrimError(f"{len(values)} dark frames at code {code}, {frames} needed")
+    return values
+
+
+def mean_offset(code: int, readings, target_v: float) -> float:
+    """Mean dark offset of one reading: at least FRAMES frames, or one noise-free level."""
+    values = frame_values(code, readings)
+    if not isinstance(readings, NoiseFreeReading):
+        if len(values) < FRAMES:
+            raise TrimError(f"{len(values)} dark frames at code {code}, {FRAMES} needed")
+        error = statistics.stdev(values) / math.sqrt(len(values))
+        if error > STANDARD_ERROR_V:
+            raise TrimError(f"dark reading at code {code} too noisy: standard error "
+                            f"{error * 1e3:.3f} mV over {STANDARD_ERROR_V * 1e3:.1f} mV")
     mean = sum(values) / len(values)
     if not RAIL_LOW_V < mean < RAIL_HIGH_V:
         raise TrimError(f"saturated dark reading at code {code}: {mean:.4f} V")
@@ -66,18 +89,19 @@ def interpolate_code(first: tuple, second: tuple) -> int:
     return min(max(code, 0), CODES - 1)
 
 
-def trim(read: Callable[[int], Sequence], target_v: float,
+def trim(read: Callable[[int], object], target_v: float,
          first_code: int = FIRST_CODE, second_code: int = SECOND_CODE,
-         limit_v: float = LIMIT_V, frames: int = FRAMES) -> TrimResult:
+         limit_v: float = LIMIT_V) -> TrimResult:
     """Trim one column.
 
-    read(code) sets the code, runs at least frames dark frames and returns their output
-    voltages. A column that still misses limit_v after the one step raises TrimError.
+    read(code) sets the code, runs at least FRAMES dark frames and returns their output
+    voltages, or a NoiseFreeReading from a transistor transient. A column that still misses
+    limit_v after the one step raises TrimError.
     """
     result = TrimResult(code=-1, offset_v=math.nan)
 
     def reading(code):
-        result.readings[code] = mean_offset(code, read(code), target_v, frames)
+        result.readings[code] = mean_offset(code, read(code), target_v)
         return result.readings[code]
 
     # TWO CODES

@@ -2,7 +2,8 @@ import math
 
 import pytest
 
-from melca.trim import FRAMES, TrimError, interpolate_code, mean_offset, trim
+from melca.trim import (FRAMES, STANDARD_ERROR_V, NoiseFreeReading, TrimError, interpolate_code,
+                        mean_offset, trim)
 
 VREF = 1.20
 LSB = 0.64e-3
@@ -118,6 +119,32 @@ def test_non_list_reading_fails():
 def test_too_few_frames_fail():
     with pytest.raises(TrimError, match=f"127 dark frames at code 16, {FRAMES} needed"):
         trim(lambda code: [VREF] * (FRAMES - 1), VREF)
+
+
+def test_frame_count_has_no_override():
+    with pytest.raises(TypeError):
+        trim(lambda code: [VREF], VREF, frames=1)
+
+
+def test_noisy_reading_fails():
+    # frames alternate 1.2 mV either side, a standard error of 0.106 mV over 128 frames
+    frames = [VREF + (1.2e-3 if index % 2 else -1.2e-3) for index in range(FRAMES)]
+    assert 1.2e-3 / math.sqrt(FRAMES) > STANDARD_ERROR_V
+    with pytest.raises(TrimError, match="at code 16 too noisy"):
+        mean_offset(16, frames, VREF)
+
+
+def test_noise_free_reading_is_one_level():
+    assert mean_offset(16, NoiseFreeReading(VREF + 0.42e-3), VREF) == pytest.approx(0.42e-3)
+    output = synthetic_channel(-6.2e-3)
+    result = trim(lambda code: NoiseFreeReading(output(code)), VREF)
+    assert result.code == best_code(output)
+
+
+@pytest.mark.parametrize("garbled", [math.nan, "1.2O1", None])
+def test_garbled_noise_free_reading_fails(garbled):
+    with pytest.raises(TrimError, match="garbled dark reading at code 16"):
+        mean_offset(16, NoiseFreeReading(garbled), VREF)
 
 
 def test_frame_mean_is_the_reading():

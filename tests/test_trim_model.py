@@ -65,6 +65,28 @@ def test_noise_free_column_lands_on_its_best_code(corner):
     assert abs(result.offset_v) <= LIMIT_V
 
 
+# TOO FEW OR TOO NOISY FRAMES
+
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+def test_single_frames_are_refused(corner):
+    params = parameters(corner)
+    rng = np.random.default_rng(SEED)
+    for index in range(100):
+        column = Column(params, rng, corner)
+        with pytest.raises(TrimError, match=f"1 dark frames at code 16, {FRAMES} needed"):
+            trim(lambda code: column.read(code)[:1], params.vref_v)
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+def test_noise_over_the_bound_is_refused(corner):
+    # Three times the model's read noise puts the standard error of 128 frames over 0.1 mV.
+    params = parameters(corner)
+    column = Column(params, np.random.default_rng(SEED), corner)
+    params.noise_e *= 3
+    with pytest.raises(TrimError, match="too noisy"):
+        trim(column.read, params.vref_v)
+
+
 # POPULATION
 
 @pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
