@@ -25,24 +25,43 @@ $(BUILD)/melca_logic.vvp: $(RTL)
 # LAYOUT
 # The kit's PCells load only in a Python that has the klayout module.
 PYTHON_EXE ?= python3
-LAYOUT_CELLS := ctia_ota ctia_network sample_hold col_buffer
+LAYOUT_CELLS := ctia_ota ctia_network sample_hold col_buffer trim_dac bias cgm_bias phase_driver
 
-layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
+layout: $(LAYOUT_CELLS:%=build/gds/%.gds) build/gds/melca_channel.gds build/lef/melca_channel.lef \
+	build/extracted/melca_channel.reduced.spice
 
 build/gds/%.gds: layout/%.py layout/core.py
 	$(PYTHON_EXE) -m layout.core $*
 
-# The committed picture of the drawn cells, doc/core_layout.png, is made by this target.
-plot: layout
-	$(PYTHON_EXE) -m layout.plot doc/core_layout.png
+# The column places the built leaf cells and draws the wires between them.
+build/gds/melca_channel.gds: layout/melca_channel.py layout/core.py $(LAYOUT_CELLS:%=build/gds/%.gds)
+	$(PYTHON_EXE) -m layout.melca_channel
 
-# Two copies of each cell at the column pitch, through the PDK's own DRC deck on one thread.
-# A DRC of one cell has no neighbour, so this is where the pitch is shown. Not run in CI.
+# The abstract of the column for placement, made from its drawn GDS.
+build/lef/melca_channel.lef: layout/lef.py build/gds/melca_channel.gds
+	$(PYTHON_EXE) -m layout.lef
+
+# The channel benches simulate the column from Magic's extraction with its parallel fingers
+# merged into one device each.
+build/extracted/melca_channel.reduced.spice: layout/reduce.py build/gds/melca_channel.gds
+	signoff extract signoff/core.toml melca_channel
+	$(PYTHON) -m layout.reduce
+
+# The committed picture of the drawn column, doc/column_layout.png, is made by this target.
+plot: layout
+	$(PYTHON_EXE) -m layout.plot doc/column_layout.png
+
+# Two copies of each leaf cell at the column pitch, and two columns side by side, left edge
+# against left and right against right, through the PDK's own DRC deck on one thread. A DRC of
+# one cell has no neighbour, so this is where the pitch is shown. benches/abutment.toml then
+# runs DRC and LVS of the three column pairs, whose shared rails are labelled on one column
+# only. Not run in CI.
 KIT_DRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 abutment: layout
 	$(PYTHON_EXE) -m layout.pairs build/gds/column_pairs.gds
 	$(PYTHON_EXE) $(KIT_DRC) --path=build/gds/column_pairs.gds --topcell=column_pairs \
 		--run_dir=build/abutment --mp=1 --no_density
+	signoff run benches/abutment.toml --only drc,lvs
 
 # LOGIC THROUGH THE STOCK FLOW
 flow:

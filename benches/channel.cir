@@ -40,6 +40,22 @@ meas tran lit find v(out) at=$&t_read2
 meas tran dark_second find v(out) at=$&t_read3
 meas tran vref_read find v(vref) at=$&t_read1
 
+* LAST READ SLOT OF THE FIRST TWO HOLDS
+* HOLD follows CTIA_OUT through the open switch, so a frame read late in its hold moves. The
+* last slot ends 10 ns before SMP rises again.
+meas tran smp_rise2 when v(smp)=$&logic_mid rise=3
+meas tran smp_rise3 when v(smp)=$&logic_mid rise=4
+let t_late1 = smp_rise2 - 10n
+let t_late2 = smp_rise3 - 10n
+meas tran dark_late find v(out) at=$&t_late1
+meas tran lit_late find v(out) at=$&t_late2
+let fullscale_late_v = lit_late - dark_late
+let lit_hold_shift_mv = 1000 * (lit_late - lit)
+let dark_hold_shift_mv = 1000 * (dark_late - dark_first)
+echo "fullscale_late_v = $&fullscale_late_v"
+echo "lit_hold_shift_mv = $&lit_hold_shift_mv"
+echo "dark_hold_shift_mv = $&dark_hold_shift_mv"
+
 * DET EXCURSION
 * Ch still holds the last frame when SMP rises, and the charge it shares pulls DET off VREF
 * until the CTIA recovers. The pair must stay in its input range there.

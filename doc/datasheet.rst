@@ -64,6 +64,22 @@ detector                  1 pF and 1 GOhm in parallel, biased at VREF
 column bus                2 pF
 ========================  ===================================================
 
+The trim span moves one for one with IBIAS, because the DAC units are ratioed from it while
+the buffer's gm1 comes from the constant-gm cell. The trim bench was run with IBIAS at 9 and
+11 uA on the extracted DAC, bias, constant-gm cell and buffer (``signoff sim`` on a copy of
+the trim deck, while this datasheet was written):
+
+==========  ======================  ======================  ======================
+IBIAS       tt                      slow                    fast
+==========  ======================  ======================  ======================
+9 uA        17.96 / 18.57 mV        20.07 / 20.77 mV        16.14 / 16.69 mV
+11 uA       21.91 / 22.68 mV        24.50 / 25.38 mV        19.69 / 20.36 mV
+==========  ======================  ======================  ======================
+
+The trim rows (span up and down at least 16 mV, monotonic) therefore hold from 9 to 11 uA at
+every corner, with 0.14 mV to spare at fast and 9 uA. Every other row was run at 10 uA only,
+so 10 uA is the one IBIAS at which every row is shown to hold.
+
 Every sg13_hv device whose gate swings the whole VDDA (the phase drivers and the switches)
 uses L of at least 0.6 um (NMOS) or 0.5 um (PMOS), the lengths at which the PDK runs its own
 I/O devices at 3.6 V.
@@ -72,8 +88,33 @@ Supply order. VDDA may come first, with VDDL up to 50 us late: the lv nodes of t
 stay under 1.32 V while VDDL is off and within VDDL + 0.1 V once it is up (rows
 lv_nodes_vddl_off and lv_nodes_vddl_on, bench startup_vddl_late). Both supplies ramped
 together were run once on a copy of the start-up deck (lv nodes at most 0.91 V at tt and
-1.07 V at slow). VDDL before VDDA was not run. From a supply ramp of 10 us the channel output
-settles within 5 mV of its dark level 5.3 us after the ramp (row startup).
+1.07 V at slow). From a supply ramp of 10 us the channel output settles within 5 mV of its
+dark level 5.3 us after the ramp (row startup).
+
+VREF and the detector common must come up with VDDA or after it, never ahead of it. IBIAS may
+lead VDDA. The benches startup_vref_early, startup_ibias_early and startup_vref_with_vdda ramp
+VDDL first and VDDA 50 us later, with VREF (and the detector common) and IBIAS each ramped
+with VDDL or with VDDA, and print how far any p+ drain in a well on VDDA (CTIA_OUT, the tail,
+HOLD, OUT) and the input pair's drains over their well on TAIL rise while VDDA is not yet up.
+They were run with `signoff sim` at the corners below while the column was being drawn, with
+the core cells extracted and the DAC and phase drivers from their schematics, and are not
+part of CI.
+
+==============================================  ======  ======================  =================
+VREF, detector common, IBIAS                    corner  p+ drain over VDDA      pair drain
+                                                                                over its well
+==============================================  ======  ======================  =================
+all three with VDDL, 50 us ahead of VDDA        tt      0.27 V (CTIA_OUT)       0.16 V
+all three with VDDL, 50 us ahead of VDDA        fast    0.15 V (CTIA_OUT)       0.18 V
+IBIAS with VDDL, VREF and the common with VDDA  tt      0.1 mV                  0
+all three with VDDA                             tt      0.02 mV                 0
+all three with VDDA                             slow    0.02 mV                 0
+all three with VDDA                             fast    1.1 mV (OUT)            0
+==============================================  ======  ======================  =================
+
+With VREF ahead, DET sits 0.9 V above the unpowered VDDA and lifts CTIA_OUT and the tail with
+it for as long as VDDA is off. IBIAS ahead of VDDA raises only its own pin (1.2 V above VDDA),
+which reaches n+ drains and gates alone. VDDL before VDDA was run only in these benches.
 
 Timing
 ------
@@ -100,7 +141,9 @@ moves sdi into the segment, MSB first, and sdo shows the segment's MSB, so the c
 column farthest down the chain is shifted in first. With load high, a rising edge copies the
 segment, as it stood before that edge, to TRIM, so the DAC never sees a code while it shifts.
 After reset the segment and TRIM both hold 32, and the first RST falls 7 clocks after rst_n
-is released (2 synchronizer clocks and 5 reset clocks).
+is released (2 synchronizer clocks and 5 reset clocks). Shift and load are ignored for the two
+synchronizer clocks after rst_n is released, so the first shift must come on the third rising
+edge or later.
 
 The logic was taken through the PDK's stock OpenROAD flow at its slow (1.08 V, 125 C) and fast
 (1.32 V, -40 C) libraries with a 5 % derate on both. It is 87 cells (22 flip-flops) in a
@@ -298,7 +341,7 @@ column's own process and supply, and runs in the same way on the transistors (th
 bench) and on the model (the tests).
 
 1. Set code 16 and read the dark output. Set code 48 and read it again. A reading is the mean
-   of 128 dark frames, each read after a short dark integration.
+   of at least 128 dark frames, each read after a short dark integration.
 2. Take the line through the two readings, each less VREF, and find the code where it crosses
    zero. Round it to the nearest code and keep it within 0 to 63.
 3. Set that code and read again. This is the verification.
@@ -310,19 +353,21 @@ bench) and on the model (the tests).
 A column fails with its reason, and gets no code, in any of these cases:
 
 - a reading is missing, or is not a list of frames, or holds a value that is not a number,
-- a reading holds fewer than 128 frames,
+- a reading holds fewer than 128 frames (no caller can lower this floor),
+- the standard error of a reading's frames is over 0.1 mV,
 - a reading's mean lies outside 1.0 to 2.8 V, where the buffer sits on a rail,
 - the output does not rise with the code between codes 16 and 48,
 - the offset still misses 0.5 mV at code 0 or 63 (out of trim range),
 - the offset still misses 0.5 mV after the one step.
 
-One dark frame carries about 0.5 mV rms of read noise at OUT (637 e- on 201 fF at tt, 27 C),
-so a 128-frame reading carries about 0.045 mV rms. The procedure checks against the limit
+One dark frame carries 0.47 to 0.55 mV rms of read noise at OUT at 27 C (649 e- at slow,
+637 e- at tt and 625 e- at fast on about 201 fF, from the noise terms of ``make model-sweep``
+on the extracted core), so a 128-frame reading carries 0.042 to 0.049 mV rms. The procedure checks against the limit
 itself. Its guard band lies in the step: the best code leaves at most half a step plus the
 DNL, 0.37 + 0.06 mV at the slow corner's 0.734 mV step, which keeps about 0.07 mV, or 1.5
 times the rms of one reading, between the worst trimmed column and the 0.5 mV limit. The
-offset bench runs the procedure on the transistors with one reading per code, because ngspice
-transients carry no noise. In the tests the procedure trims 1000 model columns at each corner,
+offset bench runs the procedure on the transistors with one reading per code, handed over as
+a noise-free level, because ngspice transients carry no noise. In the tests the procedure trims 1000 model columns at each corner,
 each with its own offset (sigma of the offset bench's samples), DAC unit errors (0.45 % a unit)
 and noise drawn from a fixed seed, and 1000 of 1000 land within 0.5 mV at tt, slow and fast
 with no column failed. A miss would be listed there, not failed.
@@ -366,11 +411,34 @@ is taken from that frame's own RST and SMP edges. The fitted ramp lag is 44 to 5
 Layout
 ------
 
-The CTIA OTA, the integration network, the sample-and-hold and the buffer are drawn as four
-cells of 40 um width, the column pitch. Both input pairs are common centroid with dummies at
-the row ends. One column holds 2200 um2 of MIM (Cint 132, Ch 1334, Cc 734). The PDK recommends
-at most 174,800 um2 of MIM a chip, which allows 79 columns, so a wider array needs Ch or Cc in
-another capacitor. The 12 pF reset load is hv NMOS gate and takes no MIM.
+The column is one hard macro, ``melca_channel``, 40 um wide (the column pitch) and 911.34 um
+tall, 36,394 um2, from ``make layout`` and ``signoff run signoff/core.toml``. It holds
+2,199.1 um2 of MIM (Cint 132, Ch 1334, Cc 733). The PDK recommends at most 174,800 um2 of MIM a
+chip, which allows 79 columns, so a wider array needs Ch or Cc in another capacitor. The 12 pF
+reset load is hv NMOS gate and takes no MIM. Columns abut side by side or mirrored, and their
+rails join. The CTIA's n-well sits exactly half the NW.b rule from each side, so two columns
+meet that rule with no margin. The LEF is ``build/lef/melca_channel.lef`` from ``make layout``.
+
+================  ==========================  ======  ==================================
+pin               layer                       edge    position (um)
+================  ==========================  ======  ==================================
+DET               TopMetal2, 2 um wide        top     x 30.0 to 32.0
+OUT               Metal4, 0.4 um wide         bottom  x 27.5
+IBIAS             Metal4, 0.4 um wide         bottom  x 10.5
+RST               Metal4, 0.4 um wide         bottom  x 8.5
+SMP               Metal4, 0.4 um wide         bottom  x 7.0
+TRIM0 to TRIM5    Metal4, 0.4 um wide         bottom  x 29.02, 25.06, 21.11, 17.14,
+                                                      11.46, 2.09
+VDDA              Metal5 rails, 0.8 um wide   sides   y 18.33, 554.64, 641.09, 690.53,
+                                                      793.26, 893.54
+VSS               Metal5 rails, 0.8 um wide   sides   y 17.13, 522.94, 555.84, 689.33,
+                                                      707.23, 796.26, 909.04
+VDDL              Metal5 rails, 0.8 um wide   sides   y 19.53, 691.73, 894.74
+VREF              Metal5 rail, 0.8 um wide    sides   y 708.43
+================  ==========================  ======  ==================================
+
+The rails run across the full width, from x = 0 to 40 um, at the same heights in every
+column, and the positions are their centres.
 
 Plots
 -----
@@ -382,4 +450,4 @@ the layout by ``make plot``.
 .. image:: offset_temperature.png
 .. image:: linearity_residual.png
 .. image:: noise_terms.png
-.. image:: core_layout.png
+.. image:: column_layout.png

@@ -108,15 +108,19 @@ of the first landing as the case says.
        from the left and right cell edges.
      - DRC of two abutted columns.
    * - 9
-     - One dark frame carries about 0.44 mV rms at OUT. A trim that verifies on one frame
+     - One dark frame carries about 0.44 mV rms at OUT (0.47 to 0.55 mV at 27 C by the
+       model sweep's noise terms on the extracted core). A trim that verifies on one frame
        fails a column trimmed exactly to zero about a quarter of the time and steps it away,
        so about 9.5 % of such columns ship outside 0.5 mV. The offset bench reads noiseless
        transients and cannot show it.
      - loses margin (test yield)
-     - Every reading of the procedure, the verification included, is the mean of 128 dark
-       frames (0.04 mV rms). A reading with fewer frames fails.
-     - Trim tests of the frame count and of the frame mean. The trim on the model with its
-       noise drawn is not built yet.
+     - Every reading of the procedure, the verification included, is the mean of at least
+       128 dark frames (under 0.05 mV rms). No caller can lower that floor, a reading whose
+       own standard error is over 0.1 mV is refused, and the noise-free transistor runs pass
+       a single level marked as noise-free.
+     - Trim tests of the frame count, the standard error and the frame mean; the trim on
+       1000 model columns a corner with the model's noise drawn, where single frames and
+       three times the read noise are refused.
    * - 10
      - A column offset beyond the trim span got the end code with 9.8 mV left, and a reading
        stuck at a rail got a code, both with no error.
@@ -155,3 +159,77 @@ of the first landing as the case says.
      - As case 13. The extracted netlist comes from the layout of the same run, so a missing
        or stale layout fails.
      - ``signoff run`` of both configurations in CI.
+
+Third round: the column as a hard macro, CDS mode and programmable integration
+---------------------------------------------------------------------------------
+
+The plan's section on the hard macro and the CDS mode was read by one reviewer who had no part
+in it, with the specification, the plan and the project as built, and each finding was checked
+against the netlists, the RTL and the measured figures. The column is built in this landing.
+The CDS mode and the configuration register come next, and their findings say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 15
+     - CDS figures at INT_CYCLES = 59 keep a 5.0 us CDS window, but the CTIA integrates from
+       the fall of RST, so 50 nA runs 5.9 us to 2.68 V, past the output range at ss, 3.0 V,
+       85 C with cap bcs.
+     - blocks cds_linearity at a crossing
+     - Every CDS figure at INT_CYCLES = 50, with a 45-clock CDS window and a full scale of
+       1.125 V at 50 nA.
+     - Next: the CDS mode's linearity row at every corner and its crossing run.
+   * - 16
+     - Precharging the buffer input to 1.2 V while OUT sits at 2.45 V turns the NMOS pair
+       off, and the pair's channel then forms again from the hold (about 45 fC, 22 mV on
+       2 pF), 35 times the 0.6 mV bound on read crosstalk.
+     - blocks read_crosstalk
+     - The bound holds whatever the means, and the read still settles in 80 ns.
+     - Next: the read crosstalk bench, R(n) after the S(n-1) of a 50 nA frame and of a dark
+       frame.
+   * - 17
+     - The CDS noise method weighted the reset-state spectrum by the CDS transfer, which reads
+       the frozen charge at about 850 e- where it cancels exactly.
+     - blocks cds_noise (a false miss)
+     - The frozen charge counts as zero, and the CDS transfer weights only the integration
+       state's spectra.
+     - Next: the CDS noise bench with each term printed.
+   * - 18
+     - A trim_gradient row bounding the smallest step at half the mean step could not fail:
+       with the MSB's 32 units side by side at one end of the array, a 2 mV gradient leaves
+       the 31-to-32 step at 0.84 of the mean.
+     - the row cannot catch its fault
+     - The figure is the largest change of any code step between runs with and without the
+       gradient, at most 0.05 of the mean step.
+     - Row trim_gradient in the channel's configuration at every corner, and the planted
+       layout fault msb_units_at_one_end, which passes DRC and LVS.
+   * - 19
+     - CDS offset as runs of its own at INT_CYCLES = 59 adds about 65 CPU minutes a corner.
+     - loses CI time
+     - The CDS offset is read inside the offset bench's own transients.
+     - Next. The CI time of this landing is in the README.
+   * - 20
+     - The 84 um DAC units cannot lie across the 40 um column, and 63 units with 56 reference
+       units and dummies need 8 or 9 rows, so the column comes to 1,000 to 1,060 um.
+     - loses margin (column height)
+     - 16 reference units at 1.43 uA, so the array is five rows of 16 units with dummies
+       around them.
+     - Row column_height of the drawn cells' configuration (911.3 um against 1,000 um).
+   * - 21
+     - With INT_CYCLES at its documented minimum of 8, SMP rises on the edge on which RST
+       falls, and only the phase drivers' skew keeps them apart.
+     - loses margin (phase overlap)
+     - Minimum of 9 in the specification's mode and 14 in CDS mode, refused by the register.
+     - Next: the logic bench's refusal and both minimums.
+   * - 22
+     - A precharge that also ran in the specification's mode would share about 2 % of full
+       scale and take the slow full scale from 1.121 to about 1.099 V.
+     - blocks fullscale at slow
+     - No precharge or mux switching in the specification's mode.
+     - Next, with the read mux. The full scale rows at every corner cover it.

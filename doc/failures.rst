@@ -258,3 +258,99 @@ Sign-off run near its time again
   after every offset sample had finished. Fix: the benches are listed long runs first, with
   the offset samples after them to fill the cores. The next CI runs took 26.0 and 22.0 minutes
   with the same figures.
+
+The column as a hard macro
+--------------------------
+
+The notes below come from `signoff sim` runs and from the layout scripts while the remaining
+cells and the column were drawn. The column's figures are on its extracted netlist unless a
+note names the schematic.
+
+Level-shifter nodes below ground
+  A and B of each phase driver fell to -0.44 V at slow and -0.52 V at fast on every edge, in
+  the driver alone and in the channel, which forward-biased the drains of xshn1 and xshn2 into
+  the substrate beside the CTIA. A run of the driver alone with its waveforms showed the
+  cause. The node about to rise floats between its pull-down turning off and the weak far
+  PMOS turning on, and first the falling gate of its own 6 um pull-down, then the far node
+  falling 3.3 V through the cross-coupled PMOS gate, pull it down. Fix: an hv NMOS from VDDL
+  feeds each node while it is low, and a second lv inverter delays the A-side pull-down so
+  each feed turns on before its pull-down turns off. The worst node now stays at -0.04 V at
+  every corner with the same skew and edges, and row phase_driver_undershoot holds it above
+  -0.3 V. Feeds of 1 um and 0.5 um left -0.17 and -0.27 V at fast.
+
+DAC reference units cut to 16
+  The 56 reference units of the trim DAC would have taken three more rows of 84 um units, and
+  the column would have passed 1,000 um. Fix: 16 reference units at 1.43 uA (one seventh of
+  IBIAS, from seven diode units against one output unit in the bias cell) and 187 kOhm for
+  the cascode drop. The mean step at tt fell by 2 %, from 0.655 to 0.643 mV, because the
+  old half-width mirror had given 2.9 % more than its ratio from its higher drain voltage.
+
+DAC gate line slow to settle at power-up
+  The 79 unit gates now charge from 1.43 uA in place of 5 uA. In a run of the DAC and buffer
+  from zero (schematic, tt) the output came within 1 mV of its final level 20 us after the
+  supplies, and within 0.1 mV after 27 us, against 8 and 12 us before. The start-up row (5 mV)
+  is met at the same 5.3 us, but the channel bench's first dark frame, read about 11 us after
+  power-up, still carries about 0.15 mV of it, which reads as frame memory (0.22 mV in place of
+  0.08 mV). Not changed: the array is powered for far longer than that, and the datasheet
+  states the settling.
+
+Reset coupled onto DET by the column wiring
+  The first column had a dark offset of 7.2 mV at tt against 1.4 mV with the cells apart, and
+  the model agreement fell to 0.46 % of full scale. The extracted column showed the cause:
+  RST (0.38 fF) and RSTH (0.50 fF against 0.22 fF for RSTHB) coupled onto DET, so the falling
+  reset put about 1.4 fC on Cint. The RST trunk ran under DET's way to the top edge and past the
+  RST driver, and the RSTH jog crossed under DET's TopMetal1. Fix: RST climbs the left side of
+  the column from the gap under the OTA, RSTH comes down the network's right side, and a VSS
+  plate on TopMetal1 lies under DET's TopMetal2 from Cint's top plate to the top edge. RST then
+  couples 0.06 fF, RSTH 0.28 fF and RSTHB 0.17 fF.
+
+Column 0.1 um2 over its MIM budget
+  Cint, Ch and Cc came to 2,200.1 um2 against at most 2,200 um2 a column. Fix: Cc is 27.08 um
+  square in place of 27.1 um (0.15 % less), for 2,199.1 um2.
+
+First column LVS
+  The first LVS of the column found VDDA joined to the node between Cc and Rz, and three PMOS
+  of the buffer on a separate well. The buffer's VDDA label sits on a bar from 1.6 to 19.3 um,
+  and the tap had been placed at 35.5 um on the Metal1 that joins Rz to Cc. Fix: the tap sits
+  on the VDDA bar between the buffer's own Metal4 wires. Three connections also lacked the via
+  where a riser met a jog, which a path helper with a via at every corner now draws.
+
+Layout rules met while drawing the column
+  Two via stacks on the OTA's ports left Metal4 pads under the minimum area (M4.d), and the
+  IBIAS pin box reached past its Metal4 (Pin.f_M4). Fix: every tap draws a 0.4 um Metal4 pad,
+  and each bottom pin is a Metal4 bar from the edge to the port. In bias and cgm_bias:
+  ThickGateOx and pSD short of their spacing to a substrate tie, contacts left uncovered by a
+  shortened strap, pSD between the rows of the start-up PMOS, and a Metal1 notch where a tie's
+  PCell met a rail. Each was fixed in the cell's script.
+
+DAC operating points that did not converge
+  With the clamps' bodies on ngate, Newton does not converge on the DAC and buffer from
+  scratch or after a code change, so every operating point comes from gmin stepping. At slow a
+  few points failed every stepping, and ngspice then went on without an error and printed a
+  wrong OUT (15 mV off in a DC sweep, a step of 0.04 LSB in a sweep of operating points). The
+  warnings go to stderr. Fix in the gradient bench: one operating point a code, a run whose log
+  holds a failed source stepping is taken again with the next stepping setting, and every code
+  step must lie between 0.5 and 1.5 mean steps or the run fails. The trim deck keeps its
+  50 mV check only; its runs at the three corners showed no failed stepping.
+
+LDA and LDB coupled along the DAC
+  The first DAC ran the LDA and LDB trunks side by side for about 455 um, and they coupled
+  34 fF across the buffer's mirror. The buffer's phase margin at fast fell to 68.4 deg. Fix:
+  ngate and VSS run between them, for 6 fF and 71.9 deg (76.7 deg with the schematic DAC).
+
+First DRC of the DAC
+  TGO.a failed on substrate rails 0.6 um from the edge, M1.d on gate contact pads, and several
+  shapes lay off the 5 nm grid from the rppd bar length and computed centres. Fix: rails 0.75 um
+  in, larger pads, and every coordinate snapped to 5 nm.
+
+Channel benches three times slower on the column
+  Magic's netlist of the column holds every finger as a device of its own, 601 MOS where the
+  schematic has about 250 instances, and a channel run at tt took 497 s against 185 s for the
+  schematic. The matrix load time per iteration had grown 2.4 times with the same number of
+  iterations. Lumping the 1,666 coupling capacitors to ground saved nothing and moved the dark
+  offset by 2 mV, so the coupling stays. Fix: layout/reduce.py merges the parallel fingers of
+  each device (same gate, body, length and the same two nets on drain and source) into one
+  device of their summed width, junctions and finger count, and keeps every extracted
+  capacitor. The channel run took 137 s (156 devices) with the same full scale, memory and
+  hold shift, and a dark offset 0.35 mV apart, which is the DAC's slow settling read 11 us
+  after power-up.

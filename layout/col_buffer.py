@@ -15,6 +15,7 @@ OUT_X = 27.5        # Metal4, up to the bottom plate of Cc
 VCN_X = 33.0        # Metal3
 VBN_X = 34.3        # Metal3
 RZ_X = 36.8         # left edge of Rz
+CC_SIDE = 27.08     # Cc, which keeps the column at 2,200 um2 of MIM
 
 
 # PRIMITIVES
@@ -173,8 +174,8 @@ def draw(layout):
     # COMPENSATION CAPACITOR
     # Cc lies over the pair and the PMOS rows with its bottom plate (Metal5) on OUT. The top
     # plate leaves to the right on TopMetal1 and comes down to the upper end of Rz.
-    mim_y = ntap_y + 0.6 - 27.1
-    c.device("cmim", {"w": "27.1u", "l": "27.1u"}, 1.5, mim_y)
+    mim_y = ntap_y + 0.6 - CC_SIDE
+    c.device("cmim", {"w": f"{CC_SIDE:g}u", "l": f"{CC_SIDE:g}u"}, 1.5, mim_y)
     for x in (13.9, 17.4):
         c.via("Metal2", "Metal5", x, out_bus.center().y, 2, 2)
     out = c.box("Metal4", OUT_X - 0.3, first[0] + 2.7, OUT_X + 0.3, mim_y + 0.3)

@@ -1,5 +1,8 @@
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -21,8 +24,9 @@ LAYERS = {
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
     "MIM": (36, 0), "Vmim": (129, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "TopVia2": (133, 0), "TopMetal2": (134, 0),
 }
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 
 
 class Canvas:
@@ -137,6 +141,11 @@ def drop(c: Canvas, bottom: str, top: str, x: float, y: float):
 
 
 def new_layout() -> db.Layout:
+    # The PDK's PCell library writes and removes files of fixed names in the temporary folder
+    # while it loads, so two drawings that start together clash. Each takes a folder of its own.
+    folder = tempfile.mkdtemp(prefix="melca-pcells-")
+    atexit.register(shutil.rmtree, folder, True)
+    tempfile.tempdir = folder
     import sg13g2_pycell_lib  # noqa: F401  registers the library SG13_dev
     layout = db.Layout()
     layout.dbu = DBU
@@ -155,7 +164,8 @@ def write(layout: db.Layout, cell: db.Cell, folder: Path = OUTPUT) -> Path:
 # CELLS
 # Each cell has a module of its own beside this script with draw(layout) -> cell. The kit's
 # PCells are drawn one cell at a time, in one process.
-CELLS = ["ctia_ota", "ctia_network", "sample_hold", "col_buffer"]
+CELLS = ["ctia_ota", "ctia_network", "sample_hold", "col_buffer", "trim_dac", "bias", "cgm_bias",
+         "phase_driver"]
 
 
 def built_cells(layout: db.Layout) -> list:

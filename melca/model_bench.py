@@ -5,7 +5,7 @@ import numpy as np
 
 from melca import ngspice
 from melca.model import Parameters, max_error_pct_fs
-from melca.noise_bench import DETECTOR_F, plain_capacitance, subcircuits
+from melca.noise_bench import DETECTOR_F, channel_cells, coupling, plain_capacitance
 
 BENCH = "model bench"
 BRIGHT_A = 50e-9
@@ -128,8 +128,17 @@ wrdata trim{self.suffix}.txt v(out) v(b5)"""
         frames = self.frames()
         follower_in, follower_offset, trim = self.follower()
 
-        cells = subcircuits((ngspice.ROOT / "spice/melca_channel.spice").read_text())
-        det_wire = plain_capacitance(cells, "melca_channel", "DET")
+        # Wiring on DET between the blocks: the whole channel's less that inside the two CTIA
+        # halves, which their own block runs already hold. The wires of DET and CTIA_OUT
+        # between the blocks also couple, which adds to Cint.
+        cells = channel_cells(self.netlist)
+        det_wire = (plain_capacitance(cells, "melca_channel", "DET")
+                    - plain_capacitance(cells, "ctia_ota", "DET")
+                    - plain_capacitance(cells, "ctia_network", "DET"))
+        feedback_wire = (coupling(cells, "melca_channel", "DET", "CTIA_OUT")
+                         - coupling(cells, "ctia_network", "DET", "OUT"))
+        cint += feedback_wire
+        det_wire -= feedback_wire
 
         params = Parameters(
             temp_c=temp_c, vref_v=frames["vref_v"], cint_f=cint,

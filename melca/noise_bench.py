@@ -53,6 +53,14 @@ def devices(cells: dict, cell: str, path: str = "", nodes: dict = None):
             yield f"{path}{name}", model, local
 
 
+def channel_cells(netlist_path: str) -> dict:
+    """The subcircuits that a channel deck simulates: the netlist's come first, as in ngspice."""
+    cells = subcircuits((ngspice.ROOT / "spice/melca_channel.spice").read_text())
+    cells.update(subcircuits(ngspice.channel_parents()))
+    cells.update(subcircuits(Path(netlist_path).read_text()))
+    return cells
+
+
 def capacitor(cells: dict, cell: str, plus: str, minus: str) -> str:
     for path, model, nodes in devices(cells, cell):
         if model == "cap_cmim" and nodes[:2] == [plus, minus]:
@@ -78,6 +86,15 @@ def plain_capacitance(cells: dict, cell: str, node: str) -> float:
     total = 0.0
     for path, value, nodes in devices(cells, cell):
         if path.split(".")[-1].startswith("c") and len(nodes) == 2 and node in nodes:
+            total += spice_value(value)
+    return total
+
+
+def coupling(cells: dict, cell: str, first: str, second: str) -> float:
+    """Sum of the plain C elements (wire estimates or extracted) from one node to another."""
+    total = 0.0
+    for path, value, nodes in devices(cells, cell):
+        if path.split(".")[-1].startswith("c") and len(nodes) == 2 and set(nodes) == {first, second}:
             total += spice_value(value)
     return total
 
@@ -146,19 +163,16 @@ def noise_terms(folder: Path, header: str, netlist_path: str, temp_c: float,
     """
     deck_temp = temp_c if set_temp else None
     suffix = f"_{temp_c:g}c" if set_temp else ""
-    cells = subcircuits(Path(netlist_path).read_text())
-    cells.update(subcircuits(ngspice.channel_parents()))
-    cells.update(subcircuits((ngspice.ROOT / "spice/melca_channel.spice").read_text()))
-
-    cint = capacitor(cells, "ctia", "DET", "OUT")
-    hold = capacitor(cells, "sample_hold", "HOLD", "VSS")
+    cells = channel_cells(netlist_path)
+    cint = capacitor(cells, "melca_channel", "DET", "CTIA_OUT")
+    hold = capacitor(cells, "melca_channel", "HOLD", "VSS")
     pair = gates_on(cells, "melca_channel", "DET")
     junctions = junctions_on(cells, "melca_channel", "DET")
     wire_f = plain_capacitance(cells, "melca_channel", "DET")
 
     # CAPACITANCES AT THIS CORNER
-    probes = [f"let cint_f = @c.xdut.xctia.{cint}.c1[capacitance]",
-              f"let hold_f = @c.xdut.xsh.{hold}.c1[capacitance]",
+    probes = [f"let cint_f = @c.xdut.{cint}.c1[capacitance]",
+              f"let hold_f = @c.xdut.{hold}.c1[capacitance]",
               "let gate_f = 0", "let junction_f = 0"]
     probes += [f"let gate_f = gate_f + @n.xdut.{device}.n{model}[cgg]"
                for device, model in pair]

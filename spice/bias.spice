@@ -9,7 +9,7 @@ XN1 IB_CTIA IBIAS VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4
 
 * DAC REFERENCE
 XN2 PD IBIAS VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; 10 uA into the PMOS diode
-XP0 PD PD VDDA VDDA sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u       ; PMOS diode for the sourcing mirror
-XP1 IB_DAC PD VDDA VDDA sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; half of XP0, 5 uA into the DAC diode
+XP0 PD PD VDDA VDDA sg13_hv_pmos w=1u l=4u m=7 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; seven units, PMOS diode for the sourcing mirror
+XP1 IB_DAC PD VDDA VDDA sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; one unit, 1.43 uA into the DAC's 16 reference units
 
 .ends bias

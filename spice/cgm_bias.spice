@@ -24,7 +24,11 @@ xn6 VCN VCN VSS VSS sg13_hv_nmos w=1u l=6u as=0.34p ad=0.34p ps=2.68u pd=2.68u  
 * START-UP
 * xp4 is always on. With no loop current nga is low, nkick rises and xn5 feeds nga from nbp.
 * Once nga is up, xn4 pulls nkick to ground and xn5 is off.
-xp4 nkick VSS VDDA VDDA sg13_hv_pmos w=0.4u l=100u as=0.136p ad=0.136p ps=1.48u pd=1.48u  ; about 0.4 uA
+* xp4 is one 0.4/100 um device drawn as four 25 um fingers in series, one row each.
+xp4a nk1 VSS VDDA VDDA sg13_hv_pmos w=0.4u l=25u as=0.136p ad=0.136p ps=1.48u pd=1.48u  ; about 0.4 uA through all four
+xp4b nk2 VSS nk1 VDDA sg13_hv_pmos w=0.4u l=25u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xp4c nk3 VSS nk2 VDDA sg13_hv_pmos w=0.4u l=25u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xp4d nkick VSS nk3 VDDA sg13_hv_pmos w=0.4u l=25u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 xn4 nkick nga VSS VSS sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; sinks xp4 with nkick near 0 V
 xn5 nbp nkick nga VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; L over 0.6 um, its gate swings to VDDA
 .ends cgm_bias

@@ -35,5 +35,5 @@ xm6 OUT LDA VDDA VDDA sg13_hv_pmos w=80u l=0.5u ng=8 as=17p ad=17p ps=103.4u pd=
 
 * COMPENSATION
 xrz LDA ncomp VSS rppd w=2u l=31u  ; 4 kOhm, puts the zero under the output pole
-xcc ncomp OUT cap_cmim w=27.1u l=27.1u  ; 1.1 pF, bottom plate on OUT
+xcc ncomp OUT cap_cmim w=27.08u l=27.08u  ; 1.1 pF, bottom plate on OUT
 .ends col_buffer

@@ -1,12 +1,31 @@
 * Junctions are estimated for one finger of width W: as = ad = W * 0.34u, ps = pd = 2 * (W + 0.34u).
 
 .subckt trim_dac LDA LDB B0 B1 B2 B3 B4 B5 IREF VDDA VDDL VSS
+* VDDA reaches no device of the DAC. It stays a port, so the channel keeps one pin list, and
+* the layout labels a piece of Metal3 with it.
 
 * REFERENCE
 * IREF is also the cascode gate. It sits one resistor drop above the unit gate, so it tracks
 * the unit Vgs and stays under 1.5 V, which keeps every lv node below about 1.05 V.
-xrc IREF ngate VSS rppd w=0.5u l=100u  ; 52 kOhm, 0.27 V of cascode headroom
-xd ngate ngate VSS VSS sg13_hv_nmos w=1.4u l=84u m=56 as=0.476p ad=0.476p ps=3.48u pd=3.48u  ; 56 units, 5 uA / 56 = 89 nA
+xrc IREF ngate VSS rppd w=0.5u l=360u  ; 187 kOhm, 0.27 V of cascode headroom at 1.43 uA
+* The diode is 16 separate units spread through the array, so each takes its own mismatch
+* draw and the gradient across the array averages out in the reference as in the bits.
+xd0 ngate ngate VSS VSS sg13_hv_nmos w=1.4u l=84u as=0.476p ad=0.476p ps=3.48u pd=3.48u  ; one of 16 units, 1.43 uA / 16 = 89 nA
+xd1 ngate ngate VSS VSS sg13_hv_nmos w=1.4u l=84u as=0.476p ad=0.476p ps=3.48u pd=3.48u
+xd2 ngate ngate VSS VSS sg13_hv_nmos w=1.4u l=84u as=0.476p ad=0.476p ps=3.48u pd=3.48u
+xd3 ngate ngate VSS VSS sg13_hv_nmos w=1.4u l=84u as=0.476p ad=0.476p ps=3.48u pd=3.48u
+xd4 ngate ngate VSS VSS sg13_hv_nmos w=1.4u l=84u as=0.476p ad=0.476p ps=3.48u pd=3.48u
+xd5 ngate ngate VSS VSS sg13_hv_nmos w=1.4u l=84u as=0.476p ad=0.476p ps=3.48u pd=3.48u
+xd6 ngate ngate VSS VSS sg13_hv_nmos w=1.4u l=84u as=0.476p ad=0.476p ps=3.48u pd=3.48u
+xd7 ngate ngate VSS VSS sg13_hv_nmos w=1.4u l=84u as=0.476p ad=0.476p ps=3.48u pd=3.48u
+xd8 ngate ngate VSS VSS sg13_hv_nmos w=1.4u l=84u as=0.476p ad=0.476p ps=3.48u pd=3.48u
+xd9 ngate ngate VSS VSS sg13_hv_nmos w=1.4u l=84u as=0.476p ad=0.476p ps=3.48u pd=3.48u
+xd10 ngate ngate VSS VSS sg13_hv_nmos w=1.4u l=84u as=0.476p ad=0.476p ps=3.48u pd=3.48u
+xd11 ngate ngate VSS VSS sg13_hv_nmos w=1.4u l=84u as=0.476p ad=0.476p ps=3.48u pd=3.48u
+xd12 ngate ngate VSS VSS sg13_hv_nmos w=1.4u l=84u as=0.476p ad=0.476p ps=3.48u pd=3.48u
+xd13 ngate ngate VSS VSS sg13_hv_nmos w=1.4u l=84u as=0.476p ad=0.476p ps=3.48u pd=3.48u
+xd14 ngate ngate VSS VSS sg13_hv_nmos w=1.4u l=84u as=0.476p ad=0.476p ps=3.48u pd=3.48u
+xd15 ngate ngate VSS VSS sg13_hv_nmos w=1.4u l=84u as=0.476p ad=0.476p ps=3.48u pd=3.48u
 
 * COMPLEMENTS
 xpi0 nb0 B0 VDDL VDDL sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; minimum inverter, drives a static gate
@@ -135,9 +154,4 @@ xcl2 VSS ngate ns2 ngate sg13_hv_pmos w=2u l=0.5u m=4 as=0.68p ad=0.68p ps=4.68u
 xcl3 VSS ngate ns3 ngate sg13_hv_pmos w=2u l=0.5u m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcl4 VSS ngate ns4 ngate sg13_hv_pmos w=2u l=0.5u m=16 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcl5 VSS ngate ns5 ngate sg13_hv_pmos w=2u l=0.5u m=32 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* WIRE LOAD
-cwg ngate VSS 20f  ; estimated wire load
-cwa LDA VSS 10f  ; estimated wire load
-cwb LDB VSS 10f  ; estimated wire load
 .ends trim_dac

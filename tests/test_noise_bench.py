@@ -1,7 +1,7 @@
 import pytest
 
 from melca import ngspice
-from melca.noise_bench import (capacitor, gates_on, junctions_on, plain_capacitance,
+from melca.noise_bench import (capacitor, coupling, gates_on, junctions_on, plain_capacitance,
                                spice_value, subcircuits)
 
 NETLIST = """
@@ -10,12 +10,14 @@ XC1 DET OUT cap_cmim w=11.49u l=11.49u
 XSW OUT RST DET VSS sg13_hv_nmos w=4u l=0.6u
 C1 DET VSS 12.5f
 C2 OUT VSS 3f
+C3 DET OUT 0.4f
 .ends half
 .subckt top DET OUT VSS
 XH DET OUT VSS half
 XP N1 DET TAIL TAIL sg13_hv_pmos w=100u
 + l=0.5u ng=10
 CW DET VSS 0.02p
+CX OUT DET 0.7f
 .ends top
 """
 
@@ -25,7 +27,7 @@ CW DET VSS 0.02p
 @pytest.mark.parametrize("text, value", [("12.5f", 12.5e-15), ("0.02p", 20e-15), ("3fF", 3e-15),
                                          ("1.5e-15", 1.5e-15), ("2meg", 2e6), ("4M", 4e-3)])
 def test_spice_values(text, value):
-    assert spice_value(text) == pytest.approx(value)
+    assert spice_value(text) == pytest.approx(value, rel=1e-9, abs=0)
 
 
 def test_garbled_value_fails():
@@ -37,9 +39,18 @@ def test_garbled_value_fails():
 
 def test_wire_capacitance_on_det_summed_through_the_hierarchy():
     cells = subcircuits(NETLIST)
-    # 12.5 fF in the half and 20 fF at the top; the 3 fF on OUT is not DET's
-    assert plain_capacitance(cells, "top", "DET") == pytest.approx(32.5e-15)
-    assert plain_capacitance(cells, "top", "OUT") == pytest.approx(3e-15)
+    # 12.5 + 0.4 fF in the half and 20 + 0.7 fF at the top; the 3 fF on OUT is not DET's
+    assert plain_capacitance(cells, "top", "DET") == pytest.approx(33.6e-15, rel=1e-9, abs=0)
+    assert plain_capacitance(cells, "top", "OUT") == pytest.approx(4.1e-15, rel=1e-9, abs=0)
+
+
+def test_coupling_between_two_nodes_either_way():
+    cells = subcircuits(NETLIST)
+    # 0.4 fF inside the half and 0.7 fF at the top, written the other way round
+    assert coupling(cells, "top", "DET", "OUT") == pytest.approx(1.1e-15, rel=1e-9, abs=0)
+    assert coupling(cells, "top", "OUT", "DET") == pytest.approx(1.1e-15, rel=1e-9, abs=0)
+    assert coupling(cells, "half", "DET", "OUT") == pytest.approx(0.4e-15, rel=1e-9, abs=0)
+    assert coupling(cells, "top", "DET", "VSS") == pytest.approx(32.5e-15, rel=1e-9, abs=0)
 
 
 def test_devices_on_det():

@@ -6,7 +6,8 @@ A capacitive transimpedance amplifier (CTIA) integrates 1 to 50 nA of detector c
 integrates, and a two-stage Miller buffer drives the 2 pF column bus. A 6-bit current-steering
 trim DAC in the buffer's first-stage load cancels the column offset, which is the fixed-pattern
 noise seen first. The buffer's input pair is biased from a constant-gm cell while the DAC units
-are ratioed from IBIAS, so the trim step 2 · I_unit · R / k holds over temperature.
+are ratioed from IBIAS, so the trim step 2 · I_unit · R / k holds over temperature. The whole
+column is drawn as one placeable cell, 40 by 911.34 um, with its LEF.
 
 ```
             VREF                               SMP (VDDL)                TRIM[5:0] (VDDL)
@@ -109,31 +110,70 @@ say so in their first key.
 
 ## Layout
 
-`layout/core.py` draws the four cells of the core with the PDK's PCells, and each cell's
-devices and wires are placed by its own module beside it. Both input pairs are common
-centroid (the CTIA pair as A B over B A, the buffer pair as A B B A) with dummies at the row
-ends, and the CTIA pair sits in its own n-well on TAIL. Every layer keeps half its spacing rule
-from the left and right cell edges, so columns abut at the 40 um pitch. `signoff/core.toml`
-judges DRC, LVS and one row on each cell alone, and `signoff/melca.toml` simulates the
-extracted cells in every bench of the channel. A DRC of one cell has no neighbour, so
-`make abutment` places two copies of each cell at the 40 um pitch and runs the PDK's own
-KLayout deck on them (one thread, density off). It reported no violation on the cells as drawn,
-and 8 rules broken (NW.b and M1.b among them) with the copies moved to 38.5 um. It is not
-part of CI.
+The whole column is drawn as one hard macro, `melca_channel`, 40 by 911.34 um (36,394 um2),
+with 2,199.1 um2 of MIM (Cint, Ch and Cc). `layout/core.py` draws the eight leaf cells with the
+PDK's PCells, one module a cell, and `layout/melca_channel.py` stacks them at hand-chosen
+heights and draws the wires between them as boxes. Metal4 carries every vertical wire over the
+cells and Metal5 every horizontal one in the gaps between them, where VDDA, VSS, VDDL and VREF
+run as rails across the full width. The supplies climb the column as Metal4 straps between
+the rails of two gaps, each at an x that is free over the cells between them. DET leaves
+Cint's top plate on TopMetal2 for the top edge, over a VSS plate on TopMetal1 that keeps the
+RST driver and its wires off it. The picture below comes from `make plot` (bottom edge on the
+left).
+
+![The drawn column, each cell named, with a 100 um bar](doc/column_layout.png)
+
+The CTIA and buffer pairs are common centroid (the CTIA pair as A B over B A, the buffer pair
+as A B B A) with dummies at the row ends. The trim DAC's 63 units and 16 reference units stand
+upright in five rows of 16 at a 2.15 um pitch, each bit's units and the reference units placed
+symmetric about the array's centre, with a dummy at both ends of every row and a row of short
+dummies above and below. The bias mirrors are interdigitated, and the constant-gm cell's pair
+sits side by side with its rppd as matched bars. Every layer keeps half its spacing rule from
+the left and right edges of every cell. The CTIA's n-well sits exactly half the NW.b rule from
+each edge, so two columns meet that rule with no margin, and we kept it so.
+
+| pin | layer | edge | position (um) |
+|---|---|---|---|
+| DET | TopMetal2 | top | x 30.0 to 32.0 |
+| OUT | Metal4 | bottom | x 27.5 |
+| IBIAS | Metal4 | bottom | x 10.5 |
+| RST | Metal4 | bottom | x 8.5 |
+| SMP | Metal4 | bottom | x 7.0 |
+| TRIM0 to TRIM5 | Metal4 | bottom | x 29.02, 25.06, 21.11, 17.14, 11.46, 2.09 |
+| VDDA | Metal5 rails, 0.8 um | both sides | y 18.33, 554.64, 641.09, 690.53, 793.26, 893.54 |
+| VSS | Metal5 rails, 0.8 um | both sides | y 17.13, 522.94, 555.84, 689.33, 707.23, 796.26, 909.04 |
+| VDDL | Metal5 rails, 0.8 um | both sides | y 19.53, 691.73, 894.74 |
+| VREF | Metal5 rail, 0.8 um | both sides | y 708.43 |
+
+Bottom pins are 0.4 um wide Metal4 bars from the edge, and the rails run from x = 0 to 40 um
+so that abutted columns join them. `make layout` also writes the column's LEF,
+`build/lef/melca_channel.lef` (`layout/lef.py`), with every pin on its own net's metal and the
+rest of the drawn metal as obstruction.
 
 | cell | drawn area (um2) | MIM (um2) | extracted wiring (fF) |
 |---|---|---|---|
-| ctia_ota | 3201 | none | 488 |
+| ctia_ota | 3201 | none | 487 |
 | ctia_network | 3643 | 132 (Cint) | 337 |
 | sample_hold | 1495 | 1334 (Ch) | 24 |
-| col_buffer | 3228 | 734 (Cc) | 324 |
+| col_buffer | 3228 | 733 (Cc) | 324 |
+| trim_dac | 19445 | none | 2053 |
+| bias | 304 | none | 17 |
+| cgm_bias | 1058 | none | 82 |
+| phase_driver (twice) | 432 | none | 35 |
+| melca_channel | 36394 | 2199 | 3986 |
 
-One column holds 2200 um2 of MIM. The PDK recommends at most 174,800 um2 of MIM a chip
-(MIM.gR), which allows 79 columns, so a wider array needs Ch or Cc in another capacitor. The
+The PDK recommends at most 174,800 um2 of MIM a chip (MIM.gR), which allows 79 columns. The
 12 pF reset load is hv NMOS gate and takes no MIM. The areas and capacitances come from
-`signoff run signoff/core.toml`, and `make plot` draws the picture below from the built GDS.
+`signoff run signoff/core.toml`, which judges DRC, LVS and the LEF of every cell and the column,
+with one row on each leaf cell alone and the column's height.
 
-![The four drawn cells](doc/core_layout.png)
+A DRC of one cell has no neighbour. `make abutment` places two copies of each leaf cell at the
+pitch and three pairs of columns (side by side, left edge against left edge, right edge
+against right edge) and runs the PDK's KLayout deck on them on one thread, then
+`signoff run benches/abutment.toml` runs DRC and LVS of the three pairs, in which the shared
+rails are labelled on one column only. That run reported no DRC violation and an LVS match of
+all three pairs (494 devices and 26 ports each), so the rails of two abutted columns join. It
+is not part of CI.
 
 ## Getting started
 
@@ -145,10 +185,12 @@ make test       # the tests that CI runs
 The machine needs ngspice 45 with its XSPICE code models, Icarus Verilog, Python 3 with pip,
 the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, a Python with the klayout module
 (`$PYTHON_EXE`), OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys, and
-`signoff`, the sign-off command of this project. `make layout` draws the four core cells into
-`build/gds/`, and `make signoff` runs `signoff run` on `signoff/melca.toml` (the channel) and
-`signoff/core.toml` (the drawn cells). Each run's last line is its verdict, and only SIGNOFF
-PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
+`signoff`, the sign-off command of this project. `make layout` draws the eight leaf cells and
+the column into `build/gds/`, writes the column's LEF into `build/lef/` and the column's reduced
+extraction into `build/extracted/`. `make signoff` runs `signoff run` on `signoff/melca.toml`
+(the channel) and `signoff/core.toml` (the drawn cells and the column). Each run's last line
+is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure
+stands in `signoff/pending`.
 
 Longer records are make targets outside CI: `make model-sweep` (the model at 0, 27 and 85 C
 at each corner, about 7 minutes a corner), `make datasheet-plots` (the plots in doc/ from the
@@ -161,8 +203,8 @@ abutment`. The datasheet is doc/datasheet.rst.
 |---|---|
 | spice/ | one leaf block a file, and `melca_channel.spice` which joins them |
 | rtl/ | `frame_timer`, `trim_reg`, the `melca_logic` wrapper for d_cosim and the two Icarus testbenches |
-| benches/ | ngspice decks and the includes they share, and the crossings configuration |
-| layout/ | `core.py`, the klayout.db script that draws the core, one module a cell, and `plot.py` |
+| benches/ | ngspice decks and the includes they share, and the crossings and abutment configurations |
+| layout/ | `core.py`, the klayout.db script that draws the leaf cells, one module a cell; `melca_channel.py`, the column; `lef.py`, `reduce.py`, `pairs.py` and `plot.py` |
 | melca/ | the trim procedure, the model, the noise arithmetic, the command benches (offset, noise, model, rtl), the model sweep and the datasheet plots |
 | flow/ | the script and configuration that take the logic through the stock OpenROAD flow |
 | signoff/ | `melca.toml`, `core.toml`, the locked limits and the pending list |
@@ -188,11 +230,14 @@ abutment`. The datasheet is doc/datasheet.rst.
 `melca.trim.trim` reads the dark output at codes 16 and 48, interpolates the code that zeroes
 the offset against VREF, sets it and reads again. Where the reading misses 0.5 mV it reads the
 neighbouring code toward zero and keeps the better one. Every reading, the verification
-included, is the mean of 128 dark frames (one frame carries about 0.44 mV rms at OUT), and a
-reading with fewer frames fails. A column fails with its reason, and gets no code, where the
+included, is the mean of at least 128 dark frames. One frame carries 0.47 to 0.55 mV rms at
+OUT at 27 C (slow to fast, from the model sweep's noise terms on the extracted core), so a
+reading has under 0.05 mV rms. A reading with fewer frames, or whose own standard error is
+over 0.1 mV, fails, and no caller can lower the floor. A column fails with its reason, and gets no code, where the
 offset still misses 0.5 mV after the one step, where a reading sits outside 1.0 to 2.8 V (a
 rail of the buffer), or where the output does not rise with the code.
 
 The offset bench runs the procedure on the transistors at 27 C at each corner's process and
 supply, then reads the trimmed code at 0 and 85 C with the same mismatch draw. ngspice
-transients carry no noise, so the bench reads each code once.
+transients carry no noise, so the bench reads each code once and hands the procedure that
+level marked as noise-free.
