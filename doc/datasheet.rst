@@ -155,13 +155,14 @@ Electrical characteristics
 
 The corners are tt (3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, 0 C, wcs resistors and
 capacitors) and fast (ff, 3.6 V, 1.32 V, 85 C, bcs resistors and capacitors). Every figure is
-from the sign-off run, ``signoff run signoff/melca.toml`` as CI made it on commit e8d34e2,
-unless the table says otherwise. Its source is one of three:
+from the sign-off run, ``signoff run signoff/melca.toml`` as CI made it on commit 7a63562,
+unless the table says otherwise. Its source is one of these:
 
-- extracted: ctia_ota, ctia_network, sample_hold and col_buffer simulated from the netlists
-  extracted from their layouts, and the DAC, bias, constant-gm cell and phase drivers from
-  their schematics with junction areas and estimated wire loads,
-- model: the Python model fitted to block runs of the extracted core,
+- extracted column: the whole column extracted as one netlist from its layout, wires between
+  the blocks included, with the parallel fingers of each device merged,
+- extracted cells: the leaf cells that the bench instantiates, each extracted from its own
+  layout,
+- model: the Python model fitted to block runs of the extracted cells at the same corner,
 - RTL: the logic in Icarus or through the stock flow.
 
 .. list-table::
@@ -175,94 +176,100 @@ unless the table says otherwise. Its source is one of three:
      - bench, source
    * - full scale, 50 nA for 5 us (V)
      - 1.20 to 1.30 at tt, 1.10 to 1.45
-     - 1.230
-     - 1.121
-     - 1.363
-     - channel, extracted
+     - 1.228
+     - 1.119
+     - 1.360
+     - channel, extracted column
    * - trimmed offset at 27 C, 10 samples (mV)
      - ±0.5
-     - -0.32 to 0.26
-     - -0.35 to 0.30
-     - -0.25 to 0.22
-     - offset, extracted
+     - -0.32 to 0.28
+     - -0.26 to 0.32
+     - -0.28 to 0.29
+     - offset, extracted column
    * - trimmed offset at 0 C, 10 samples (mV)
      - ±1.5 (±1.0 stretch)
-     - -0.34 to 0.23
-     - -0.33 to 0.35
-     - -0.31 to 0.11
-     - offset, extracted
+     - -0.22 to 0.31
+     - -0.41 to 0.40
+     - -0.46 to 0.39
+     - offset, extracted column
    * - trimmed offset at 85 C, 10 samples (mV)
      - ±1.5 (±1.0 stretch)
-     - -0.29 to 0.27
-     - -0.41 to 0.14
-     - -0.24 to 0.41
-     - offset, extracted
+     - -0.59 to 0.41
+     - -0.41 to 0.31
+     - -0.40 to 0.14
+     - offset, extracted column
    * - untrimmed offset, sigma of 10 samples (mV)
      - printed
-     - 2.09
-     - 2.03
-     - 2.18
-     - offset, extracted
+     - 2.94
+     - 2.78
+     - 3.11
+     - offset, extracted column
    * - trim span up / down (mV)
      - at least 16
-     - 20.3 / 21.0
-     - 22.7 / 23.5
-     - 18.2 / 18.8
-     - trim, schematic of DAC and buffer
+     - 19.9 / 20.6
+     - 22.3 / 23.1
+     - 17.9 / 18.5
+     - trim, extracted DAC, bias, constant-gm cell and buffer
    * - smallest code step (mV)
      - at least 0
-     - 0.654
-     - 0.732
-     - 0.586
-     - trim, schematic of DAC and buffer
+     - 0.642
+     - 0.718
+     - 0.577
+     - trim, extracted DAC, bias, constant-gm cell and buffer
+   * - largest code-step change under a 2 mV gradient across the DAC array (mean steps)
+     - at most 0.05
+     - 0.00033
+     -
+     -
+     - trim_gradient, schematic DAC with a shift on each unit from its drawn place, extracted bias, constant-gm cell and buffer
    * - linearity, 1 to 50 nA (% of 1.25 V)
      - at most 0.3
-     - 0.012
-     - 0.017
      - 0.013
-     - linearity, extracted
+     - 0.022
+     - 0.019
+     - linearity, extracted column
    * - settling 80 ns after a 1.2 V step, worst of 0, 27, 85 C (mV)
      - at most 1
-     - 0.065
-     - 0.016
-     - 0.050
-     - settling, extracted
+     - 0.128
+     - 0.094
+     - 0.098
+     - settling, extracted cells
    * - input-referred noise at 85 C (e- rms)
      - at most 800 (600 stretch)
-     - 695
-     - 708
-     - 682
-     - noise, extracted, estimate from .noise
+     - 709
+     - 722
+     - 696
+     - noise, extracted column, estimate from .noise
    * - power with a 10 MHz readout (mW)
      - at most 1.6
-     - 1.11
+     - 1.09
      - not run
      - not run
-     - power, extracted
+     - power, extracted column
    * - model against transistors, 1 to 50 nA (% of 1.25 V)
      - at most 0.5
-     - 0.037
-     - 0.031
-     - 0.050
-     - model, model and extracted
+     - 0.082
+     - 0.099
+     - 0.155
+     - model, model and extracted column
    * - CTIA phase margin, worst of 0, 27, 85 C (deg)
      - at least 60
      - 89.8
-     - 90.5
+     - 90.6
      - 89.5
-     - ctia_loop, extracted
+     - ctia_loop, extracted cells
    * - buffer phase margin, worst of 0, 27, 85 C (deg)
      - at least 60
-     - 81.1
-     - 86.1
-     - 75.7
-     - buffer_loop, extracted
+     - 77.6
+     - 82.9
+     - 71.9
+     - buffer_loop, extracted cells
    * - start-up after a 10 us supply ramp (us)
      - at most 20
-     - 5.27
-     - 5.27
+     - 5.29
+     - 5.26
      - 5.31
-     - startup, extracted
+     - startup, extracted column
    * - logic bench failures / unknown outputs after reset
      - 0 / 0
      - 0 / 0
@@ -281,6 +288,13 @@ unless the table says otherwise. Its source is one of three:
      -
      -
      - flow, RTL
+
+A held frame follows CTIA_OUT through the open sample switch at about 3e-4 V/V, so it moves
+while the next frame integrates. The linearity bench reads each frame 1 us into its hold and
+again in its last read slot, 10 ns before SMP rises, and the largest move between the two was
+0.34, 0.30 and 0.41 mV at tt, slow and fast, for the frame held while 50 nA integrates. The linearity
+figure above is the worse of the two readings. An array that reads a column late in the hold
+sees the frame shifted by up to that amount, which depends on the current of the next frame.
 
 The noise is an estimate from .noise of each switched state, because ngspice has no periodic
 noise analysis. At slow, 85 C its terms are 602 e- for the charge frozen on DET when RST
@@ -412,7 +426,7 @@ Layout
 ------
 
 The column is one hard macro, ``melca_channel``, 40 um wide (the column pitch) and 911.34 um
-tall, 36,394 um2, from ``make layout`` and ``signoff run signoff/core.toml``. It holds
+tall, 36,454 um2, from ``make layout`` and ``signoff run signoff/core.toml``. It holds
 2,199.1 um2 of MIM (Cint 132, Ch 1334, Cc 733). The PDK recommends at most 174,800 um2 of MIM a
 chip, which allows 79 columns, so a wider array needs Ch or Cc in another capacitor. The 12 pF
 reset load is hv NMOS gate and takes no MIM. Columns abut side by side or mirrored, and their

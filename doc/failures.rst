@@ -304,6 +304,31 @@ Reset coupled onto DET by the column wiring
   plate on TopMetal1 lies under DET's TopMetal2 from Cint's top plate to the top edge. RST then
   couples 0.06 fF, RSTH 0.28 fF and RSTHB 0.17 fF.
 
+Start-up row missed on the column
+  The first sign-off run of the column read 23.25 us at every corner against the start-up
+  row's 20 us. Its waveform showed OUT kicked 3.7 mV below its held level when RST fell, and the
+  extracted column the cause: the RST trunk ran 2.5 um from OUT over the whole DAC and coupled
+  15 fF onto it, and SMP ran 1 um from HOLD's way down to the buffer's input (3.3 fF onto the
+  held sample). A first move of RST to the right side put it over the DAC's LDA trunk (6 fF onto
+  LDA). Fix: RST climbs over the DAC's units, then over the buffer right of its input pair, and
+  SMP over the buffer's tail with the VSS strap between it and OUT, both over the S&H's grounded
+  plate. RST now couples 2.5 fF onto OUT and 0.3 fF onto LDA, SMP 0.45 fF onto HOLD, and the
+  start-up row reads 5.29 us at tt and 5.31 us at fast. The RST and SMP trunks still couple
+  about 10 and 9 fF onto the DAC's gate sheet, a common kick on both load sides.
+
+Model missed the column's coupling on Cint
+  With the column extracted, the model agreement fell from 0.04 to 0.35 % of full scale, the
+  model high at 50 nA. The wires of DET and CTIA_OUT ran side by side through the OTA and added
+  0.7 fF across Cint, which the network's own AC run did not hold. Fix: DET's TopMetal1 runs
+  4 um from the CTIA_OUT trunk (0.3 fF), and the model adds the coupling between DET and
+  CTIA_OUT that the column has beyond the network to Cint, from the extracted netlist. The
+  agreement at tt is 0.08 %.
+
+PCells of two builds at once
+  Two planted faults rebuild their cells at the same time, and one build stopped: the PDK's
+  PCell library writes and removes a file of a fixed name in the temporary folder while it
+  loads. Fix: every drawing takes a temporary folder of its own.
+
 Column 0.1 um2 over its MIM budget
   Cint, Ch and Cc came to 2,200.1 um2 against at most 2,200 um2 a column. Fix: Cc is 27.08 um
   square in place of 27.1 um (0.15 % less), for 2,199.1 um2.

@@ -51,7 +51,6 @@ VDDA_TOP_X = 15.0       # over the network, onto the RST driver's VDDA port
 VDDL_LOW_X = 38.6       # from the DAC's gap up to the SMP driver, right of LDB
 VDDL_TOP_X = 4.85       # from the SMP driver's VDDL port up to the RST driver's
 VREF_X = 8.0            # onto the OTA's VREF bar
-OUT_X = 27.5            # the buffer's own OUT trunk, down to the bottom edge
 # RST and SMP climb away from the nodes they could kick: OUT, the buffer's inputs and loads,
 # and HOLD. Parallel to OUT over the DAC, RST once coupled 15 fF onto it, a 9 mV kick on
 # every edge, SMP beside HOLD's way down to the buffer coupled 3.3 fF onto the held sample, and

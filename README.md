@@ -23,34 +23,37 @@ column is drawn as one placeable cell, 40 by 911.34 um, with its LEF.
 ## Results
 
 Every figure below comes from `signoff run signoff/melca.toml`, the run that CI makes, on the
-extracted core: ctia_ota, ctia_network, sample_hold and col_buffer are simulated from the
-netlists extracted from their layouts, and the trim DAC, bias, constant-gm cell and phase
-drivers from their schematics with junction areas and estimated wire loads. Its corners are tt
-(3.3 V, 27 C), slow (ss, 3.0 V, 0 C, wcs passives) and fast (ff, 3.6 V, 85 C, bcs passives),
-and the offset bench takes 10 fixed-seed mismatch samples at each.
+drawn column. The benches that include the whole channel simulate the column extracted as one
+netlist, wires between the blocks included, and the benches of a block alone simulate that
+block's own extracted cell, so no bench simulates a schematic. The corners are tt (3.3 V,
+27 C), slow (ss, 3.0 V, 0 C, wcs passives) and fast (ff, 3.6 V, 85 C, bcs passives), and the
+offset bench takes 10 fixed-seed mismatch samples at each. The figures are from the CI run of
+commit 7a63562 on a fresh clone with an empty HOME.
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| full scale, 50 nA for 5 us (V) | 1.20 to 1.30 at tt, 1.10 to 1.45 | 1.230 | 1.121 | 1.363 | channel |
-| trimmed offset at 27 C, 10 samples (mV) | ±0.5 | −0.32 to 0.26 | −0.35 to 0.30 | −0.25 to 0.22 | offset |
-| trimmed offset at 0 C, 10 samples (mV) | ±1.5 (±1.0 stretch) | −0.34 to 0.23 | −0.33 to 0.35 | −0.31 to 0.11 | offset |
-| trimmed offset at 85 C, 10 samples (mV) | ±1.5 (±1.0 stretch) | −0.29 to 0.27 | −0.41 to 0.14 | −0.24 to 0.41 | offset |
-| untrimmed offset sigma, 10 samples (mV) | printed | 2.09 | 2.03 | 2.18 | offset |
-| trim span up / down (mV) | at least 16 | 20.3 / 21.0 | 22.7 / 23.5 | 18.2 / 18.8 | trim |
-| smallest code step (mV) | at least 0 | 0.654 | 0.732 | 0.586 | trim |
-| mean code step, lsb_mv (mV) | 0.53 to 0.80 planned | 0.655 | 0.735 | 0.587 | trim |
-| linearity, 1 to 50 nA (% of 1.25 V) | at most 0.3 | 0.012 | 0.017 | 0.013 | linearity |
-| settling 80 ns after a 1.2 V step (mV) | at most 1 | 0.065 | 0.016 | 0.050 | settling |
-| input-referred noise at 85 C (e- rms) | at most 800 (600 stretch) | 695 | 708 | 682 | noise |
-| power, 10 MHz readout (mW) | at most 1.6 | 1.11 | not run | not run | power |
-| CTIA phase margin (deg) | at least 60 | 89.8 | 90.5 | 89.5 | ctia_loop |
-| buffer phase margin (deg) | at least 60 | 81.1 | 86.1 | 75.7 | buffer_loop |
-| model against transistors, 1 to 50 nA (% of 1.25 V) | at most 0.5 | 0.037 | 0.031 | 0.050 | model |
-| start-up after a 10 us ramp (us) | at most 20 | 5.27 | 5.27 | 5.31 | startup |
-| lv nodes of the DAC with VDDL off (V) | at most 1.32 (own row) | 0.91 | 1.06 | 0.69 | startup_vddl_late |
-| lv nodes under VDDL + 0.1 V once up (V) | at least 0 (own row) | 0.10 | 0.10 | 0.10 | startup_vddl_late |
-| frame-to-frame memory, dark after 50 nA (mV) | under 0.3 planned | 0.075 | 0.069 | 0.086 | channel |
-| DET excursion against VREF (mV) | printed | −138 / 162 | −134 / 159 | −141 / 166 | channel |
+| full scale, 50 nA for 5 us (V) | 1.20 to 1.30 at tt, 1.10 to 1.45 | 1.228 | 1.119 | 1.360 | channel |
+| trimmed offset at 27 C, 10 samples (mV) | ±0.5 | −0.32 to 0.28 | −0.26 to 0.32 | −0.28 to 0.29 | offset |
+| trimmed offset at 0 C, 10 samples (mV) | ±1.5 (±1.0 stretch) | −0.22 to 0.31 | −0.41 to 0.40 | −0.46 to 0.39 | offset |
+| trimmed offset at 85 C, 10 samples (mV) | ±1.5 (±1.0 stretch) | −0.59 to 0.41 | −0.41 to 0.31 | −0.40 to 0.14 | offset |
+| untrimmed offset sigma, 10 samples (mV) | printed | 2.94 | 2.78 | 3.11 | offset |
+| trim span up / down (mV) | at least 16 | 19.9 / 20.6 | 22.3 / 23.1 | 17.9 / 18.5 | trim |
+| smallest code step (mV) | at least 0 | 0.642 | 0.718 | 0.577 | trim |
+| mean code step, lsb_mv (mV) | 0.53 to 0.80 planned | 0.644 | 0.720 | 0.578 | trim |
+| largest step change under a 2 mV gradient (mean steps) | at most 0.05 (own row) | 0.00033 | | | trim_gradient |
+| linearity, 1 to 50 nA, read 1 us into the hold and in its last slot (% of 1.25 V) | at most 0.3 | 0.013 | 0.022 | 0.019 | linearity |
+| settling 80 ns after a 1.2 V step (mV) | at most 1 | 0.128 | 0.094 | 0.098 | settling |
+| input-referred noise at 85 C (e- rms) | at most 800 (600 stretch) | 709 | 722 | 696 | noise |
+| power, 10 MHz readout (mW) | at most 1.6 | 1.09 | not run | not run | power |
+| CTIA phase margin (deg) | at least 60 | 89.8 | 90.6 | 89.5 | ctia_loop |
+| buffer phase margin (deg) | at least 60 | 77.6 | 82.9 | 71.9 | buffer_loop |
+| model against transistors, 1 to 50 nA (% of 1.25 V) | at most 0.5 | 0.082 | 0.099 | 0.155 | model |
+| start-up after a 10 us ramp (us) | at most 20 | 5.29 | 5.26 | 5.31 | startup |
+| lv nodes of the DAC with VDDL off (V) | at most 1.32 (own row) | 0.86 | 0.99 | 0.69 | startup_vddl_late |
+| lv nodes under VDDL + 0.1 V once up (V) | at least 0 (own row) | 0.096 | 0.097 | 0.095 | startup_vddl_late |
+| frame-to-frame memory, dark after 50 nA (mV) | under 0.3 planned | 0.24 | 0.29 | 0.21 | channel |
+| largest move of a held frame from 1 us into the hold to its last slot (mV) | printed | 0.34 | 0.30 | 0.41 | linearity |
+| DET excursion against VREF (mV) | printed | −135 / 159 | −131 / 156 | −137 / 162 | channel |
 | logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | rtl (Icarus) |
 | logic setup / hold slack, worst of slow and fast (ns) | at least 0 | 78.9 / 0.13 | | | flow (stock OpenROAD flow) |
 | routing violations of the logic | 0 | 0 | | | flow |
@@ -58,37 +61,78 @@ and the offset bench takes 10 fixed-seed mismatch samples at each.
 The loop and settling figures are the worst over 0, 27 and 85 C, and the noise figure is at
 85 C. Power is a row of the typical corner only, and the logic rows run once, in Icarus and
 through the PDK's stock OpenROAD flow at its own slow and fast libraries with a 5 % derate.
-The benches that co-simulate the logic move by a few uV between two runs of the same inputs
-and seed (linearity by about 0.002 % of full scale), and we have seen this in no other bench.
-The whole CI run of this landing (commit e8d34e2, on a fresh clone with an empty HOME) took
-22.0 minutes on 8 cores and 156 CPU minutes. The channel's sign-off took 21.7 of them (1211 s
-of rows, 92 s of planted faults), and its longest single runs are the linearity bench at about
-370 s a corner and the model bench at about 330 s a corner. signoff starts the benches in the
-order of the configuration, which lists the long ones first. Two earlier runs of this landing,
-with other simulations beside them on the machine, took 29.2 and 26.0 minutes with the same
-figures.
+The gradient row runs at tt only, because a gradient moves each step through the drawn
+array's geometry, which no corner changes (0.00034 at slow and 0.00030 at fast while the DAC
+was drawn). The frame memory holds about 0.15 mV of the DAC's slow settling after power-up,
+since the channel bench reads its first dark frame 11 us after the supplies (doc/failures.rst).
+The linearity bench reads every frame twice, 1 us into its hold and 10 ns before the next
+sample, and its figure is the worse of the two.
+
+| bench | netlist it simulates |
+|---|---|
+| channel, linearity, power, startup, startup_vddl_late, offset, noise, and the model's channel run | melca_channel extracted as one netlist, parallel fingers merged (build/extracted/melca_channel.reduced.spice) |
+| trim, trim_gradient, settling, buffer_loop | trim_dac, bias, cgm_bias and col_buffer, each extracted on its own (the gradient bench's DAC is a copy of the schematic with a threshold shift on each unit) |
+| ctia_loop | ctia_ota and ctia_network extracted, sample_hold extracted |
+| the model's block runs | each leaf cell it needs, extracted on its own |
+| rtl, flow | the RTL, in Icarus and through the stock flow |
+
+The column is listed in the configuration beside its leaf cells. A deck that includes
+`melca_channel.spice` then gets the column's extraction in place of the whole hierarchy below
+it, and a deck that instantiates a leaf cell alone gets that cell's own extraction. The
+channel's netlist is Magic's extraction of the column with every finger of a device merged
+into one device of the summed width (`layout/reduce.py`, every extracted capacitance kept),
+which runs a channel bench about three times faster than Magic's netlist as it stands with the
+same figures (doc/failures.rst).
+
+The whole CI run (`.ci/run` on a fresh clone with an empty HOME, commit 7a63562) took 49.8
+minutes on 8 cores and 261 CPU minutes, and ended SIGNOFF PASS on both configurations. The
+channel's sign-off took 48.2 minutes of it (2373 s of rows and 517 s of planted faults) and the
+drawn cells' about 1.5. The longest single runs were the model bench (about 10 minutes a
+corner), the linearity bench (about 9) and the start-up bench (about 7), each with the other
+runs filling the cores. signoff starts the runs in the order of the rows, so the model and
+start-up rows, late in the locked list, start late. That is over the 30 minutes aimed at, and
+the long runs take 60 minutes of time-out each, twice signoff's own, so a slower or loaded host
+does not fail a design that meets its rows.
 
 The noise is an estimate from .noise of each switched state, because ngspice has no periodic
-noise analysis. Its terms at slow, 85 C are 602 e- for the charge frozen on DET at reset
-release, 237 e- for the OTA at the sample, 275 e- for the buffer, 65 e- for the sampling kT/C
-and 44 e- for the detector shunt, with 1.196 pF on DET of which 41 fF is extracted wiring. The
+noise analysis. Its terms at slow, 85 C are 613 e- for the charge frozen on DET at reset
+release, 241 e- for the OTA at the sample, 285 e- for the buffer, 65 e- for the sampling kT/C
+and 44 e- for the detector shunt, with 1.210 pF on DET of which 50 fF is extracted wiring. The
 stretch noise row (600 e-) is missed, and without a reset-level sample it is not expected (the
 reset term alone stays above about 520 e-). It is the one item left in `signoff/pending`.
 
-The drawn cells also pass their own configuration, `signoff run signoff/core.toml`: zero DRC
-errors, an LVS match, and one row on each cell alone at every corner (OTA gain 76.5 to
-79.5 dB against 70, Cint 181 to 221 fF against 180 to 225, S&H pedestal change 0.19 to
-0.39 mV against 1, buffer phase margin 79.0 to 88.3 deg against 60). The crossings of the
-specification's ranges are recorded in doc/crossings.rst. The CTIA's noise factor F in the
-reset state is 1.46 at tt, from `signoff sim signoff/melca.toml ctia_noise --schematic`, a
-bench that `signoff run` leaves out because no row uses it.
+The drawn cells and the column pass their own configuration, `signoff run signoff/core.toml`:
+zero DRC errors, an LVS match and the LEF check for the column, and one row on each leaf cell
+alone at every corner.
 
-Four planted faults guard the parts they test, each a patch that signoff applies to a copy:
-a swapped complement on the DAC's MSB (caught by trim_monotonic), the DAC's reference mirror
-drawn at a quarter in place of half (caught by trim_span_up; on a copy at tt the span fell to
-10.5 mV and the model's LSB from 0.655 to 0.340 mV), the end of the sample window compared with <= (caught by the logic bench) and
+| row | limit | tt | slow | fast |
+|---|---|---|---|---|
+| OTA open-loop gain (dB) | at least 70 | 78.8 | 79.5 | 76.5 |
+| Cint with layout coupling (fF) | 180 to 225 | 201.2 | 220.9 | 181.4 |
+| S&H pedestal change, 1.2 to 2.45 V (mV) | ±1 | 0.26 | 0.15 | 0.34 |
+| buffer alone, phase margin (deg) | at least 60 | 83.7 | 88.2 | 78.9 |
+| DAC mean LSB current (nA) | 82 to 99 | 89.35 | 89.26 | 89.43 |
+| IB_DAC from the bias cell (uA) | 1.36 to 1.50 | 1.447 | 1.439 | 1.453 |
+| IB_CTIA from the bias cell (uA) | 9.5 to 10.5 | 10.11 | 10.06 | 10.14 |
+| constant-gm cell settled, from the start of a 10 us ramp (us) | at most 13 | 6.47 | 7.19 | 6.05 |
+| one VBN unit's current (uA) | 2.7 to 5.6 | 3.73 | 3.00 | 5.05 |
+| phase driver skew, OUT against OUTB (ns) | at most 1 | 0.111 | 0.118 | 0.119 |
+| lowest phase-driver node (V) | at least −0.3 | −0.036 | −0.039 | −0.037 |
+| column height (um) | at most 1,000 | 911.3 | | |
+
+The crossings of the specification's ranges are recorded in doc/crossings.rst for the core
+before the column was drawn. The CTIA's noise factor F in the reset state is 1.46 at tt, from
+`signoff sim signoff/melca.toml ctia_noise --schematic`, a bench that `signoff run` leaves out
+because no row uses it.
+
+Six planted faults guard the parts they test, each a patch that signoff applies to a copy:
+the MSB of the DAC steered through the wrong cascode in layout and schematic alike (caught by
+trim_monotonic), the bias cell's DAC output unit drawn at half width (caught by trim_span_up),
+the MSB's 32 units side by side at one end of the array, which passes DRC and LVS (caught by
+trim_gradient), the end of the sample window compared with <= (caught by the logic bench),
 the names of the CTIA pair's crossover swapped in the layout (caught by LVS in
-`signoff/core.toml`).
+`signoff/core.toml`), and one diode unit of the DAC reference mirror drawn as a second output
+unit (caught by bias_dac_current in `signoff/core.toml`).
 
 ## Model
 
@@ -110,7 +154,7 @@ say so in their first key.
 
 ## Layout
 
-The whole column is drawn as one hard macro, `melca_channel`, 40 by 911.34 um (36,394 um2),
+The whole column is drawn as one hard macro, `melca_channel`, 40 by 911.34 um (36,454 um2),
 with 2,199.1 um2 of MIM (Cint, Ch and Cc). `layout/core.py` draws the eight leaf cells with the
 PDK's PCells, one module a cell, and `layout/melca_channel.py` stacks them at hand-chosen
 heights and draws the wires between them as boxes. Metal4 carries every vertical wire over the
@@ -160,7 +204,7 @@ rest of the drawn metal as obstruction.
 | bias | 304 | none | 17 |
 | cgm_bias | 1058 | none | 82 |
 | phase_driver (twice) | 432 | none | 35 |
-| melca_channel | 36394 | 2199 | 3986 |
+| melca_channel | 36454 | 2199 | 3995 |
 
 The PDK recommends at most 174,800 um2 of MIM a chip (MIM.gR), which allows 79 columns. The
 12 pF reset load is hv NMOS gate and takes no MIM. The areas and capacitances come from
