@@ -114,7 +114,15 @@ all three with VDDA                             fast    1.1 mV (OUT)            
 
 With VREF ahead, DET sits 0.9 V above the unpowered VDDA and lifts CTIA_OUT and the tail with
 it for as long as VDDA is off. IBIAS ahead of VDDA raises only its own pin (1.2 V above VDDA),
-which reaches n+ drains and gates alone. VDDL before VDDA was run only in these benches.
+which reaches n+ drains and gates alone.
+
+VDDL must come up with VDDA or after it. The benches were run again on the drawn column at tt
+with the level-shifter nodes of both phase drivers added to the nodes they watch. With VDDL
+50 us ahead of VDDA, the feed from VDDL that keeps the level shifter's nodes off VSS holds node
+B of the RST driver 0.51 V above the unpowered VDDA in both runs (VREF with VDDL and VREF with
+VDDA), which forward-biases a PMOS drain into its well on VDDA. The other nodes stayed as
+above: CTIA_OUT 0.28 V and the tail 0.24 V over VDDA with VREF ahead, and at most 2.8 mV with
+VREF and the common with VDDA.
 
 Timing
 ------

@@ -278,6 +278,13 @@ Level-shifter nodes below ground
   every corner with the same skew and edges, and row phase_driver_undershoot holds it above
   -0.3 V. Feeds of 1 um and 0.5 um left -0.17 and -0.27 V at fast.
 
+Level-shifter feeds with VDDL ahead of VDDA
+  The feeds that keep A and B off VSS come from VDDL. With VDDL up 50 us before VDDA, a run of
+  the supply-order bench on the drawn column at tt held node B of the RST driver 0.51 V above
+  the unpowered VDDA, which forward-biases the drain of xshp2 into its well. Not changed: the
+  datasheet requires VDDL to come up with VDDA or after it, the order in which the late-VDDL
+  rows are met.
+
 DAC reference units cut to 16
   The 56 reference units of the trim DAC would have taken three more rows of 84 um units, and
   the column would have passed 1,000 um. Fix: 16 reference units at 1.43 uA (one seventh of
