@@ -97,8 +97,8 @@ VDDL first and VDDA 50 us later, with VREF (and the detector common) and IBIAS e
 with VDDL or with VDDA, and print how far any p+ drain in a well on VDDA (CTIA_OUT, the tail,
 HOLD, OUT) and the input pair's drains over their well on TAIL rise while VDDA is not yet up.
 They were run with `signoff sim` at the corners below while the column was being drawn, with
-the core cells extracted and the DAC and phase drivers from their schematics, and are not
-part of CI.
+the core cells extracted and the DAC and phase drivers from their schematics as they stood
+then, and are not part of CI.
 
 ==============================================  ======  ======================  =================
 VREF, detector common, IBIAS                    corner  p+ drain over VDDA      pair drain
@@ -142,7 +142,9 @@ idle after SMP       1                0.1 us
 frame                INT_CYCLES + 6   5.6 us
 ===================  ===============  ====================
 
-INT_CYCLES must be at least 8, the length of the sample. Nothing in the RTL checks it.
+INT_CYCLES must be at least 9. At 8, the length of the sample, SMP rises on the clock edge on
+which RST falls and only the phase drivers' skew keeps them apart. Nothing in the RTL checks it
+yet.
 
 The trim codes of an array load through one chain. With shift high, each rising clock edge
 moves sdi into the segment, MSB first, and sdo shows the segment's MSB, so the code for the
@@ -305,13 +307,15 @@ figure above is the worse of the two readings. An array that reads a column late
 sees the frame shifted by up to that amount, which depends on the current of the next frame.
 
 The noise is an estimate from .noise of each switched state, because ngspice has no periodic
-noise analysis. At slow, 85 C its terms are 602 e- for the charge frozen on DET when RST
-opens, 237 e- for the OTA at the sample, 275 e- for the buffer, 65 e- for the sampling kT/C
-and 44 e- for the detector shunt. The 600 e- stretch row is missed. Without a sample of the
+noise analysis. At slow, 85 C in the CI run its terms are 613 e- for the charge frozen on DET
+when RST opens, 241 e- for the OTA at the sample, 285 e- for the buffer, 65 e- for the
+sampling kT/C and 44 e- for the detector shunt, with 1.210 pF on DET of which 50 fF is the
+column's extracted wiring. The 600 e- stretch row is missed. Without a sample of the
 reset level the reset term alone stays above sqrt(kT (Cint + Cd)), about 520 e- at 85 C.
 
 The model records below come from ``make model-sweep``, which fits the model at 0, 27 and
-85 C at each corner's process and supply.
+85 C at each corner's process and supply, run on the drawn column after the CI run of commit
+7a63562 (blocks from their extracted cells, the column's wiring from its extraction).
 
 .. list-table::
    :header-rows: 1
@@ -329,25 +333,25 @@ The model records below come from ``make model-sweep``, which fits the model at 
      - 22.39
      - 27.29
    * - trim step at 27 C (mV)
-     - 0.655
-     - 0.734
-     - 0.578
+     - 0.643
+     - 0.721
+     - 0.568
    * - largest DNL at 27 C (mV)
-     - 0.039
-     - 0.056
-     - 0.027
+     - 0.038
+     - 0.053
+     - 0.026
    * - untrimmed offset at code 32, 27 C (mV)
-     - 1.58
      - 1.50
-     - 1.47
+     - 1.44
+     - 1.43
    * - offset trimmed at 27 C, read at 0, 27 and 85 C (mV)
-     - 0.23, 0.27, 0.28
-     - 0.05, 0.04, -0.02
-     - -0.33, -0.26, -0.13
+     - 0.20, 0.22, 0.25
+     - 0.02, 0.00, -0.05
+     - -0.36, -0.27, -0.16
    * - noise of one frame at 27 C (e- rms)
-     - 637
      - 649
-     - 625
+     - 662
+     - 637
 
 The model's linearity takes every frame over exactly 5 us after a frame of the same current.
 The linearity bench on the transistors reads frames in an order that puts 1 nA after 50 nA,
@@ -382,12 +386,13 @@ A column fails with its reason, and gets no code, in any of these cases:
 - the offset still misses 0.5 mV at code 0 or 63 (out of trim range),
 - the offset still misses 0.5 mV after the one step.
 
-One dark frame carries 0.47 to 0.55 mV rms of read noise at OUT at 27 C (649 e- at slow,
-637 e- at tt and 625 e- at fast on about 201 fF, from the noise terms of ``make model-sweep``
-on the extracted core), so a 128-frame reading carries 0.042 to 0.049 mV rms. The procedure checks against the limit
+One dark frame carries 0.48 to 0.56 mV rms of read noise at OUT at 27 C (662 e- on 221 fF at
+slow, 649 e- on 201 fF at tt and 637 e- on 182 fF at fast, from the noise terms of
+``make model-sweep`` on the extracted column), so a 128-frame reading carries 0.042 to
+0.050 mV rms. The procedure checks against the limit
 itself. Its guard band lies in the step: the best code leaves at most half a step plus the
-DNL, 0.37 + 0.06 mV at the slow corner's 0.734 mV step, which keeps about 0.07 mV, or 1.5
-times the rms of one reading, between the worst trimmed column and the 0.5 mV limit. The
+DNL, 0.36 + 0.05 mV at the slow corner's 0.721 mV step, which keeps about 0.09 mV, or twice
+the rms of one reading, between the worst trimmed column and the 0.5 mV limit. The
 offset bench runs the procedure on the transistors with one reading per code, handed over as
 a noise-free level, because ngspice transients carry no noise. In the tests the procedure trims 1000 model columns at each corner,
 each with its own offset (sigma of the offset bench's samples), DAC unit errors (0.45 % a unit)
@@ -411,8 +416,10 @@ the model.
 ===========================  ==========  ============================================================
 parameter                    unit        block run
 ===========================  ==========  ============================================================
-Cint                         F           ctia_network, AC at 100 kHz with RST low
+Cint                         F           ctia_network, AC at 100 kHz with RST low, plus the column's
+                                         extracted coupling from DET to CTIA_OUT beyond the network's
 DET capacitance              F           ctia_ota and ctia_network, AC at 100 kHz, plus the 1 pF detector
+                                         and the column's extracted wiring on DET between the blocks
 OTA DC transfer              V           ctia_ota with its loop closed at DC, output swept 1.05 to 2.75 V
 dark level                   V           CTIA and S&H with their phase drivers, a dark frame
 ramp lag                     s           the same run, the shortfall of a 50 nA frame less the finite gain

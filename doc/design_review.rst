@@ -108,7 +108,7 @@ of the first landing as the case says.
        from the left and right cell edges.
      - DRC of two abutted columns.
    * - 9
-     - One dark frame carries about 0.44 mV rms at OUT (0.47 to 0.55 mV at 27 C by the
+     - One dark frame carries about 0.44 mV rms at OUT (0.48 to 0.56 mV at 27 C by the
        model sweep's noise terms on the extracted core). A trim that verifies on one frame
        fails a column trimmed exactly to zero about a quarter of the time and steps it away,
        so about 9.5 % of such columns ship outside 0.5 mV. The offset bench reads noiseless

@@ -8,7 +8,7 @@ FIRST_CODE = 16
 SECOND_CODE = 48
 LIMIT_V = 0.5e-3
 
-# One dark frame carries 0.47 to 0.55 mV rms at OUT at 27 C (the model sweep's noise terms on
+# One dark frame carries 0.48 to 0.56 mV rms at OUT at 27 C (the model sweep's noise terms on
 # the extracted core, slow to fast), so a reading averages at least 128 frames (under 0.05 mV
 # rms) before it is compared with the 0.5 mV limit. No caller can lower the floor, and a reading
 # whose own standard error is over 0.1 mV is refused.

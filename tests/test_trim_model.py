@@ -13,8 +13,8 @@ COLUMNS = 1000
 WINDOW_S = 5e-6
 
 # Column spread of the dark offset before trim, the sigma of the offset bench's 10 samples
-# at each corner on the extracted core (signoff run of the channel configuration).
-UNTRIMMED_SIGMA_V = {"tt": 2.09e-3, "slow": 2.03e-3, "fast": 2.18e-3}
+# at each corner on the extracted column (signoff run of the channel configuration).
+UNTRIMMED_SIGMA_V = {"tt": 2.94e-3, "slow": 2.78e-3, "fast": 3.11e-3}
 
 # One unit sink of the trim DAC, sigma of its current
 UNIT_SIGMA = 0.0045

@@ -138,10 +138,12 @@ unit (caught by bias_dac_current in `signoff/core.toml`).
 
 `melca/model.py` gives the output of one frame from the plan's equation, OUT = VREF + Vos +
 LSB · (code - 31.5) + DNL(code) + Q / Cint · (1 - e(OUT)) + p(OUT) + n, and every parameter
-comes from a block run of the extracted core at the same corner and temperature (Cint and the
+comes from a block run of the extracted cells at the same corner and temperature (Cint and the
 DET capacitance from AC runs, the OTA's DC transfer, the dark level, ramp lag, memory and
 pedestal from three frames of the CTIA and S&H, the follower offset and all 64 codes from a DC
-run of the buffer and DAC, and the frame noise from the noise bench). The model bench fits it
+run of the buffer and DAC, and the frame noise from the noise bench). The column's wiring
+between the blocks is added from its extracted netlist: on DET to ground, and between DET and
+CTIA_OUT across Cint. The model bench fits it
 at the corner and compares it with the transistor channel at five currents, each frame's
 window taken from its own RST and SMP edges. `make model-sweep` fits the model at 0, 27 and
 85 C at each corner and writes the long records to `build/model/`: linearity over 100
@@ -150,7 +152,8 @@ transfer. `make datasheet-plots` draws the datasheet's plots from them. The trim
 runs against the model in `tests/test_trim_model.py`, on 1000 columns a corner with noise from
 a fixed seed, and 1000 of 1000 land within 0.5 mV at tt, slow and fast. The parameter files
 the tests read (`tests/cases/model_params_*_27c.json`) are copies of the sweep's output and
-say so in their first key.
+say so in their first key. The records, the datasheet's plots and those files come from the
+sweep run on the drawn column after the CI run of commit 7a63562.
 
 ## Layout
 
@@ -274,7 +277,7 @@ abutment`. The datasheet is doc/datasheet.rst.
 `melca.trim.trim` reads the dark output at codes 16 and 48, interpolates the code that zeroes
 the offset against VREF, sets it and reads again. Where the reading misses 0.5 mV it reads the
 neighbouring code toward zero and keeps the better one. Every reading, the verification
-included, is the mean of at least 128 dark frames. One frame carries 0.47 to 0.55 mV rms at
+included, is the mean of at least 128 dark frames. One frame carries 0.48 to 0.56 mV rms at
 OUT at 27 C (slow to fast, from the model sweep's noise terms on the extracted core), so a
 reading has under 0.05 mV rms. A reading with fewer frames, or whose own standard error is
 over 0.1 mV, fails, and no caller can lower the floor. A column fails with its reason, and gets no code, where the
