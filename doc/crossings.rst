@@ -70,7 +70,7 @@ at 85 C) ran at those temperatures at each crossing, and the table gives the wor
      - ss 85 C bcs/bcs
      - ss 85 C bcs/wcs
      - ff_3v6_0c wcs/wcs
-   * - ctia_loop, phase margin (60 deg)
+   * - ctia_loop, phase margin in reset and while sampling (SMP high) (60 deg)
      - 90.5
      - 90.3
      - 90.5
@@ -100,7 +100,7 @@ at 85 C) ran at those temperatures at each crossing, and the table gives the wor
      - 0.617
      - 0.739
      - 0.690
-   * - startup, settle time (20 us)
+   * - startup, settle time after a 10 us supply ramp, rst_n released after it (20 us)
      - 5.26
      - 5.32
      - 5.33

@@ -12,8 +12,8 @@ VDDL, each DAC switch under an sg13_hv cascode, so no lv device sees VDDA.
 
 The trim step is 2 · I_unit / gm1, one DAC unit moved from one load node to the other. The
 buffer's input pair takes its current from a constant-gm cell (gm1 = k / R) while the DAC
-units are ratioed from IBIAS, so the step is 2 · I_unit · R / k and moves by about 1 % from
-0 to 85 C. IBIAS must therefore be a temperature-stable current.
+units are ratioed from IBIAS, so the step is 2 · I_unit · R / k. IBIAS must therefore be a
+temperature-stable current.
 
 Ports
 -----
@@ -89,7 +89,9 @@ stay under 1.32 V while VDDL is off and within VDDL + 0.1 V once it is up (rows
 lv_nodes_vddl_off and lv_nodes_vddl_on, bench startup_vddl_late). Both supplies ramped
 together were run once on a copy of the start-up deck (lv nodes at most 0.91 V at tt and
 1.07 V at slow). From a supply ramp of 10 us the channel output settles within 5 mV of its
-dark level 5.3 us after the ramp (row startup).
+dark level 5.3 us after the ramp, with rst_n released after the ramp has ended (row startup).
+Where rst_n is released during the ramp, the first frames after it read high and the output
+settles later.
 
 VREF and the detector common must come up with VDDA or after it, never ahead of it. IBIAS may
 lead VDDA. The benches startup_vref_early, startup_ibias_early and startup_vref_with_vdda ramp
@@ -262,7 +264,7 @@ unless the table says otherwise. Its source is one of these:
      - 0.099
      - 0.155
      - model, model and extracted column
-   * - CTIA phase margin, worst of 0, 27, 85 C (deg)
+   * - CTIA phase margin in reset and while sampling (SMP high), worst of 0, 27, 85 C (deg)
      - at least 60
      - 89.8
      - 90.6
@@ -274,7 +276,7 @@ unless the table says otherwise. Its source is one of these:
      - 82.9
      - 71.9
      - buffer_loop, extracted cells
-   * - start-up after a 10 us supply ramp (us)
+   * - start-up after a 10 us supply ramp, rst_n released after it (us)
      - at most 20
      - 5.29
      - 5.26
@@ -298,6 +300,9 @@ unless the table says otherwise. Its source is one of these:
      -
      -
      - flow, RTL
+
+The loop bench does not run integration with SMP low, where CTIA_OUT carries no hold or reset
+load and the margin is lowest.
 
 A held frame follows CTIA_OUT through the open sample switch at about 3e-4 V/V, so it moves
 while the next frame integrates. The linearity bench reads each frame 1 us into its hold and

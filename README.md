@@ -6,8 +6,8 @@ A capacitive transimpedance amplifier (CTIA) integrates 1 to 50 nA of detector c
 integrates, and a two-stage Miller buffer drives the 2 pF column bus. A 6-bit current-steering
 trim DAC in the buffer's first-stage load cancels the column offset, which is the fixed-pattern
 noise seen first. The buffer's input pair is biased from a constant-gm cell while the DAC units
-are ratioed from IBIAS, so the trim step 2 · I_unit · R / k holds over temperature. The whole
-column is drawn as one placeable cell, 40 by 911.34 um, with its LEF.
+are ratioed from IBIAS, so the trim step is 2 · I_unit · R / k. The whole column is drawn as
+one placeable cell, 40 by 911.34 um, with its LEF.
 
 ```
             VREF                               SMP (VDDL)                TRIM[5:0] (VDDL)
@@ -45,10 +45,10 @@ commit 7a63562 on a fresh clone with an empty HOME.
 | settling 80 ns after a 1.2 V step (mV) | at most 1 | 0.128 | 0.094 | 0.098 | settling |
 | input-referred noise at 85 C (e- rms) | at most 800 (600 stretch) | 709 | 722 | 696 | noise |
 | power, 10 MHz readout (mW) | at most 1.6 | 1.09 | not run | not run | power |
-| CTIA phase margin (deg) | at least 60 | 89.8 | 90.6 | 89.5 | ctia_loop |
+| CTIA phase margin in reset and while sampling (SMP high) (deg) | at least 60 | 89.8 | 90.6 | 89.5 | ctia_loop |
 | buffer phase margin (deg) | at least 60 | 77.6 | 82.9 | 71.9 | buffer_loop |
 | model against transistors, 1 to 50 nA (% of 1.25 V) | at most 0.5 | 0.082 | 0.099 | 0.155 | model |
-| start-up after a 10 us ramp (us) | at most 20 | 5.29 | 5.26 | 5.31 | startup |
+| start-up after a 10 us supply ramp, rst_n released after it (us) | at most 20 | 5.29 | 5.26 | 5.31 | startup |
 | lv nodes of the DAC with VDDL off (V) | at most 1.32 (own row) | 0.86 | 0.99 | 0.69 | startup_vddl_late |
 | lv nodes under VDDL + 0.1 V once up (V) | at least 0 (own row) | 0.096 | 0.097 | 0.095 | startup_vddl_late |
 | frame-to-frame memory, dark after 50 nA (mV) | under 0.3 planned | 0.24 | 0.29 | 0.21 | channel |
