@@ -386,3 +386,13 @@ Channel benches three times slower on the column
   capacitor. The channel run took 137 s (156 devices) with the same full scale, memory and
   hold shift, and a dark offset 0.35 mV apart, which is the DAC's slow settling read 11 us
   after power-up.
+
+Substrate ties out of reach, and two Metal4 risers too close
+  The DAC's unit rows are 84.68 um tall with substrate rails only between them, so the middle
+  45.4 um of each of the 90 units and dummies of those rows lay more than 20 um from a tie
+  (LU.b), and the top 0.7 um of the buffer pair's left end lay up to 20.7 um from one. In
+  the column, the RST riser ran 0.22 um from the RST driver's IN riser over 3.25 um, both
+  0.4 um wide, where M4.e asks 0.24 um. The kit's deck in `signoff run signoff/core.toml`
+  flagged none of them: its LU.b passes an active that reaches the 20 um halo anywhere. Fix: a
+  tie up both sides of every unit row, with the thick oxide taken to the cell edges to enclose
+  it, a tie up the left side of the buffer pair, and the RST riser moved to 0.27 um.

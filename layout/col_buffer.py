@@ -109,6 +109,15 @@ def draw(layout):
     for dummy in (pair[0], pair[5]):
         strap(c, dummy, "top")
         c.box("Metal1", dummy.strips[0].left, rail, dummy.strips[-1].right, dummy.active.top + 0.48)
+    # The pair is 20 um tall, and the rail below alone leaves the top of its left end 20.7 um
+    # from a substrate tie, where the kit allows 20 um (LU.b). A tie runs up its left side:
+    # its pSD keeps 0.18 um from the dummy's active, and the thick oxide encloses it by
+    # 0.27 um. Metal1 joins it to the VSS bar below, and pSD to the rail, which would
+    # otherwise leave a notch narrower than 0.31 um between the two.
+    pair_tie = (0.72, 1.09)
+    ptap(c, pair_tie[0], rail + 0.85, pair_tie[1], pair[0].active.top)
+    c.box("Metal1", 0.5, rail, pair_tie[1], rail + 0.85)
+    c.box("pSD", pair_tie[0] - 0.03, rail - 0.03, pair_tie[1] + 0.03, rail + 0.85)
     inp_bar = strap(c, xm1a, "bottom", right=xm1b.gates[-1].right)
     strap(c, xm1b, "bottom")
     inn_bar = strap(c, xm2a, "top", gates=xm2a.gates + xm2b.gates)

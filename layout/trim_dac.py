@@ -29,6 +29,17 @@ SOURCE_TOP = 0.23           # source contacts from the active's bottom edge
 # units and gives the end rows the same neighbours at their ends as the inner rows.
 DUMMY_ROW_L = 10.0
 
+# SIDE TIES (um)
+# A unit row is 84.68 um tall, so its middle lies 42 um from the rails between the rows; the
+# kit wants every part of an N+ active within 20 um of a substrate tie (LU.b). A tie runs up
+# each side of every unit row, and the two middle columns lie 19.0 um from them. Each is one
+# contact wide and squeezed between two limits: the thick oxide reaches the cell's edge and
+# encloses the tie by 0.27 um, and the tie's pSD stays 0.40 um from the dummy's gate.
+SIDE_TIE_INSET = 0.27       # active from the cell's edge
+SIDE_TIE_WIDTH = 0.325
+SIDE_TIE_START = 2.5        # above the row's bottom, clear of the dummy's gate contact
+CELL_WIDTH = 40.0
+
 # ROW TRACKS (Metal2, from the top of each row's active downwards)
 # Every track runs the full width over every unit's drain end, so each unit carries the
 # same Metal1 stub and sees the same metal above it.
@@ -226,6 +237,19 @@ def draw_array(c, trunks):
         if set(row) == {"."}:
             continue
 
+        # SIDE TIES
+        # Each joins the rail above the row on Metal1, beside the dummy's drain strap, and on
+        # pSD, which would otherwise leave a notch narrower than 0.31 um between the two.
+        for x1 in (SIDE_TIE_INSET, CELL_WIDTH - SIDE_TIE_INSET - SIDE_TIE_WIDTH):
+            x2 = x1 + SIDE_TIE_WIDTH
+            ptap(c, x1, top - UNIT_HEIGHT + SIDE_TIE_START, x2, top)
+            rect(c, "Metal1", x1, top, x2, top + 0.85)
+            rail_end = 0.8 if x1 < CELL_WIDTH / 2 else CELL_WIDTH - 0.8
+            rect(c, "Metal1", min(x1, rail_end), top + 0.35, max(x2, rail_end), top + 0.85)
+            # The pSD reaches only 0.06 um over the rail's, to keep 0.40 um from the dummy's gate.
+            psd_end = 0.78 if x1 < CELL_WIDTH / 2 else CELL_WIDTH - 0.78
+            rect(c, "pSD", min(x1 - 0.03, psd_end), top, max(x2 + 0.03, psd_end), top + 0.88)
+
         # GATE SHEET
         # Neighbouring active units share one poly sheet, contacted in every gap and strapped
         # to the ngate track. A dummy keeps its own gate on VSS.
@@ -251,7 +275,8 @@ def draw_array(c, trunks):
     drop(c, "Metal1", "Metal3", VSS_X, rail.center().y)
 
     # THICK OXIDE
-    rect(c, "ThickGateOx", 0.45, ARRAY_BOTTOM - 1.3, 39.55, top + 1.3)
+    # Edge to edge, to enclose the side ties; the next column's oxide joins it.
+    rect(c, "ThickGateOx", 0.0, ARRAY_BOTTOM - 1.3, CELL_WIDTH, top + 1.3)
     return record, top + 0.85
 
 

@@ -176,8 +176,10 @@ upright in five rows of 16 at a 2.15 um pitch, each bit's units and the referenc
 symmetric about the array's centre, with a dummy at both ends of every row and a row of short
 dummies above and below. The bias mirrors are interdigitated, and the constant-gm cell's pair
 sits side by side with its rppd as matched bars. Every layer keeps half its spacing rule from
-the left and right edges of every cell. The CTIA's n-well sits exactly half the NW.b rule from
-each edge, so two columns meet that rule with no margin, and we kept it so.
+the left and right edges of every cell, except the thick oxide over the DAC's unit rows, which
+reaches both edges and joins the next column's: it encloses the substrate ties that run up
+both sides of each unit row. The CTIA's n-well sits exactly half the NW.b rule from each edge,
+so two columns meet that rule with no margin, and we kept it so.
 
 | pin | layer | edge | position (um) |
 |---|---|---|---|
@@ -203,11 +205,11 @@ rest of the drawn metal as obstruction.
 | ctia_network | 3643 | 132 (Cint) | 337 |
 | sample_hold | 1495 | 1334 (Ch) | 24 |
 | col_buffer | 3228 | 733 (Cc) | 324 |
-| trim_dac | 19445 | none | 2053 |
+| trim_dac | 19892 | none | 2059 |
 | bias | 304 | none | 17 |
 | cgm_bias | 1058 | none | 82 |
 | phase_driver (twice) | 432 | none | 35 |
-| melca_channel | 36454 | 2199 | 3995 |
+| melca_channel | 36454 | 2199 | 4003 |
 
 The PDK recommends at most 174,800 um2 of MIM a chip (MIM.gR), which allows 79 columns. The
 12 pF reset load is hv NMOS gate and takes no MIM. The areas and capacitances come from
