@@ -167,7 +167,7 @@ Electrical characteristics
 
 The corners are tt (3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, 0 C, wcs resistors and
 capacitors) and fast (ff, 3.6 V, 1.32 V, 85 C, bcs resistors and capacitors). Every figure is
-from the sign-off run, ``signoff run signoff/melca.toml`` as CI made it on commit 7a63562,
+from the sign-off run, ``signoff run signoff/melca.toml`` as CI made it on commit a28c35e,
 unless the table says otherwise. Its source is one of these:
 
 - extracted column: the whole column extracted as one netlist from its layout, wires between
@@ -194,21 +194,21 @@ unless the table says otherwise. Its source is one of these:
      - channel, extracted column
    * - trimmed offset at 27 C, 10 samples (mV)
      - ±0.5
-     - -0.32 to 0.28
-     - -0.26 to 0.32
-     - -0.28 to 0.29
+     - -0.29 to 0.16
+     - -0.40 to 0.33
+     - -0.25 to 0.12
      - offset, extracted column
    * - trimmed offset at 0 C, 10 samples (mV)
      - ±1.5 (±1.0 stretch)
-     - -0.22 to 0.31
-     - -0.41 to 0.40
-     - -0.46 to 0.39
+     - -0.26 to 0.30
+     - -0.37 to 0.34
+     - -0.44 to 0.08
      - offset, extracted column
    * - trimmed offset at 85 C, 10 samples (mV)
      - ±1.5 (±1.0 stretch)
-     - -0.59 to 0.41
-     - -0.41 to 0.31
-     - -0.40 to 0.14
+     - -0.53 to 0.48
+     - -0.60 to 0.36
+     - -0.55 to 0.23
      - offset, extracted column
    * - untrimmed offset, sigma of 10 samples (mV)
      - printed
@@ -236,9 +236,9 @@ unless the table says otherwise. Its source is one of these:
      - trim_gradient, schematic DAC with a shift on each unit from its drawn place, extracted bias, constant-gm cell and buffer
    * - linearity, 1 to 50 nA (% of 1.25 V)
      - at most 0.3
-     - 0.013
-     - 0.022
-     - 0.019
+     - 0.017
+     - 0.016
+     - 0.010
      - linearity, extracted column
    * - settling 80 ns after a 1.2 V step, worst of 0, 27, 85 C (mV)
      - at most 1
@@ -260,9 +260,9 @@ unless the table says otherwise. Its source is one of these:
      - power, extracted column
    * - model against transistors, 1 to 50 nA (% of 1.25 V)
      - at most 0.5
-     - 0.082
-     - 0.099
-     - 0.155
+     - 0.086
+     - 0.095
+     - 0.159
      - model, model and extracted column
    * - CTIA phase margin in reset and while sampling (SMP high), worst of 0, 27, 85 C (deg)
      - at least 60

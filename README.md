@@ -28,30 +28,30 @@ netlist, wires between the blocks included, and the benches of a block alone sim
 block's own extracted cell, so no bench simulates a schematic. The corners are tt (3.3 V,
 27 C), slow (ss, 3.0 V, 0 C, wcs passives) and fast (ff, 3.6 V, 85 C, bcs passives), and the
 offset bench takes 10 fixed-seed mismatch samples at each. The figures are from the CI run of
-commit 7a63562 on a fresh clone with an empty HOME.
+commit a28c35e on a fresh clone with an empty HOME.
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
 | full scale, 50 nA for 5 us (V) | 1.20 to 1.30 at tt, 1.10 to 1.45 | 1.228 | 1.119 | 1.360 | channel |
-| trimmed offset at 27 C, 10 samples (mV) | ±0.5 | −0.32 to 0.28 | −0.26 to 0.32 | −0.28 to 0.29 | offset |
-| trimmed offset at 0 C, 10 samples (mV) | ±1.5 (±1.0 stretch) | −0.22 to 0.31 | −0.41 to 0.40 | −0.46 to 0.39 | offset |
-| trimmed offset at 85 C, 10 samples (mV) | ±1.5 (±1.0 stretch) | −0.59 to 0.41 | −0.41 to 0.31 | −0.40 to 0.14 | offset |
+| trimmed offset at 27 C, 10 samples (mV) | ±0.5 | −0.29 to 0.16 | −0.40 to 0.33 | −0.25 to 0.12 | offset |
+| trimmed offset at 0 C, 10 samples (mV) | ±1.5 (±1.0 stretch) | −0.26 to 0.30 | −0.37 to 0.34 | −0.44 to 0.08 | offset |
+| trimmed offset at 85 C, 10 samples (mV) | ±1.5 (±1.0 stretch) | −0.53 to 0.48 | −0.60 to 0.36 | −0.55 to 0.23 | offset |
 | untrimmed offset sigma, 10 samples (mV) | printed | 2.94 | 2.78 | 3.11 | offset |
 | trim span up / down (mV) | at least 16 | 19.9 / 20.6 | 22.3 / 23.1 | 17.9 / 18.5 | trim |
 | smallest code step (mV) | at least 0 | 0.642 | 0.718 | 0.577 | trim |
 | mean code step, lsb_mv (mV) | 0.53 to 0.80 planned | 0.644 | 0.720 | 0.578 | trim |
 | largest step change under a 2 mV gradient (mean steps) | at most 0.05 (own row) | 0.00033 | | | trim_gradient |
-| linearity, 1 to 50 nA, read 1 us into the hold and in its last slot (% of 1.25 V) | at most 0.3 | 0.013 | 0.022 | 0.019 | linearity |
+| linearity, 1 to 50 nA, read 1 us into the hold and in its last slot (% of 1.25 V) | at most 0.3 | 0.017 | 0.016 | 0.010 | linearity |
 | settling 80 ns after a 1.2 V step (mV) | at most 1 | 0.128 | 0.094 | 0.098 | settling |
 | input-referred noise at 85 C (e- rms) | at most 800 (600 stretch) | 709 | 722 | 696 | noise |
 | power, 10 MHz readout (mW) | at most 1.6 | 1.09 | not run | not run | power |
 | CTIA phase margin in reset and while sampling (SMP high) (deg) | at least 60 | 89.8 | 90.6 | 89.5 | ctia_loop |
 | buffer phase margin (deg) | at least 60 | 77.6 | 82.9 | 71.9 | buffer_loop |
-| model against transistors, 1 to 50 nA (% of 1.25 V) | at most 0.5 | 0.082 | 0.099 | 0.155 | model |
+| model against transistors, 1 to 50 nA (% of 1.25 V) | at most 0.5 | 0.086 | 0.095 | 0.159 | model |
 | start-up after a 10 us supply ramp, rst_n released after it (us) | at most 20 | 5.29 | 5.26 | 5.31 | startup |
 | lv nodes of the DAC with VDDL off (V) | at most 1.32 (own row) | 0.86 | 0.99 | 0.69 | startup_vddl_late |
 | lv nodes under VDDL + 0.1 V once up (V) | at least 0 (own row) | 0.096 | 0.097 | 0.095 | startup_vddl_late |
-| frame-to-frame memory, dark after 50 nA (mV) | under 0.3 planned | 0.24 | 0.29 | 0.21 | channel |
+| frame-to-frame memory, dark after 50 nA (mV) | under 0.3 planned | 0.24 | 0.29 | 0.20 | channel |
 | largest move of a held frame from 1 us into the hold to its last slot (mV) | printed | 0.34 | 0.30 | 0.41 | linearity |
 | DET excursion against VREF (mV) | printed | −135 / 159 | −131 / 156 | −137 / 162 | channel |
 | logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | rtl (Icarus) |
