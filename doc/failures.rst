@@ -395,4 +395,5 @@ Substrate ties out of reach, and two Metal4 risers too close
   0.4 um wide, where M4.e asks 0.24 um. The kit's deck in `signoff run signoff/core.toml`
   flagged none of them: its LU.b passes an active that reaches the 20 um halo anywhere. Fix: a
   tie up both sides of every unit row, with the thick oxide taken to the cell edges to enclose
-  it, a tie up the left side of the buffer pair, and the RST riser moved to 0.27 um.
+  it, a tie up the left side of the buffer pair, and the RST riser moved to 0.27 um from the
+  other.

@@ -1,6 +1,6 @@
 import json
 
-from layout.core import OUTPUT, Canvas, drop, ptap, shapes
+from layout.core import OUTPUT, PITCH, Canvas, drop, ptap, shapes
 
 # UNIT MAP
 # Five rows of sixteen units, top row first: a digit is a unit of that bit, R a unit of the
@@ -38,7 +38,6 @@ DUMMY_ROW_L = 10.0
 SIDE_TIE_INSET = 0.27       # active from the cell's edge
 SIDE_TIE_WIDTH = 0.325
 SIDE_TIE_START = 2.5        # above the row's bottom, clear of the dummy's gate contact
-CELL_WIDTH = 40.0
 
 # ROW TRACKS (Metal2, from the top of each row's active downwards)
 # Every track runs the full width over every unit's drain end, so each unit carries the
@@ -240,14 +239,14 @@ def draw_array(c, trunks):
         # SIDE TIES
         # Each joins the rail above the row on Metal1, beside the dummy's drain strap, and on
         # pSD, which would otherwise leave a notch narrower than 0.31 um between the two.
-        for x1 in (SIDE_TIE_INSET, CELL_WIDTH - SIDE_TIE_INSET - SIDE_TIE_WIDTH):
+        for x1 in (SIDE_TIE_INSET, PITCH - SIDE_TIE_INSET - SIDE_TIE_WIDTH):
             x2 = x1 + SIDE_TIE_WIDTH
             ptap(c, x1, top - UNIT_HEIGHT + SIDE_TIE_START, x2, top)
             rect(c, "Metal1", x1, top, x2, top + 0.85)
-            rail_end = 0.8 if x1 < CELL_WIDTH / 2 else CELL_WIDTH - 0.8
+            rail_end = 0.8 if x1 < PITCH / 2 else PITCH - 0.8
             rect(c, "Metal1", min(x1, rail_end), top + 0.35, max(x2, rail_end), top + 0.85)
             # The pSD reaches only 0.06 um over the rail's, to keep 0.40 um from the dummy's gate.
-            psd_end = 0.78 if x1 < CELL_WIDTH / 2 else CELL_WIDTH - 0.78
+            psd_end = 0.78 if x1 < PITCH / 2 else PITCH - 0.78
             rect(c, "pSD", min(x1 - 0.03, psd_end), top, max(x2 + 0.03, psd_end), top + 0.88)
 
         # GATE SHEET
@@ -276,7 +275,7 @@ def draw_array(c, trunks):
 
     # THICK OXIDE
     # Edge to edge, to enclose the side ties; the next column's oxide joins it.
-    rect(c, "ThickGateOx", 0.0, ARRAY_BOTTOM - 1.3, CELL_WIDTH, top + 1.3)
+    rect(c, "ThickGateOx", 0.0, ARRAY_BOTTOM - 1.3, PITCH, top + 1.3)
     return record, top + 0.85
 
 
