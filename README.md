@@ -213,8 +213,8 @@ rest of the drawn metal as obstruction.
 
 The PDK recommends at most 174,800 um2 of MIM a chip (MIM.gR), which allows 79 columns. The
 12 pF reset load is hv NMOS gate and takes no MIM. The areas and capacitances come from
-`signoff run signoff/core.toml`, which judges DRC, LVS and the LEF of every cell and the column,
-with one row on each leaf cell alone and the column's height.
+`signoff run signoff/core.toml` in the CI run of commit a28c35e, which judges DRC, LVS and the
+LEF of every cell and the column, with one row on each leaf cell alone and the column's height.
 
 A DRC of one cell has no neighbour. `make abutment` places two copies of each leaf cell at the
 pitch and three pairs of columns (side by side, left edge against left edge, right edge
