@@ -452,9 +452,9 @@ chip, which allows 79 columns, so a wider array needs Ch or Cc in another capaci
 reset load is hv NMOS gate and takes no MIM. Columns abut side by side or mirrored, and their
 rails join. The thick oxide over the DAC's unit rows reaches both side edges and joins the next
 column's, so a cell placed beside the last column keeps its thin-oxide active 0.27 um (TGO.b)
-and its own thick oxide 0.86 um (TGO.e) from that edge, or joins the oxide. The CTIA's n-well sits exactly half the NW.b rule from each side,
-so two columns meet that rule with no margin. The LEF is ``build/lef/melca_channel.lef`` from
-``make layout``.
+and its own thick oxide 0.86 um (TGO.e) from that edge, or joins the oxide. The CTIA's n-well
+sits exactly half the NW.b rule from each side, so two columns meet that rule with no margin.
+The LEF is ``build/lef/melca_channel.lef`` from ``make layout``.
 
 ================  ==========================  ======  ==================================
 pin               layer                       edge    position (um)
